@@ -1,0 +1,106 @@
+Design review
+=============
+
+Each finding of the design review of the plan (DR-1 to DR-16), and each case of the second review of the plan, is listed with the test or run that covers it. A finding whose part is not built yet names the row of signoff/pending that holds it open. "signoff run" is ``signoff run signoff/gefacmp.toml`` as CI runs it.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 32 30
+
+   * - Finding
+     - Failing case
+     - Rule taken into the design
+     - Covered by
+   * - DR-1
+     - CI of bit 0 returns to a spacer while A0 and B0 are valid and go is high, so both rails of the carry set.
+     - Each output rail's gefacmp_c2p_1 is enabled by go and not the other rail's Q. The dual-rail bench returns spacers one bit at a time in several orders and counts invalid words in both phases.
+     - Not built yet: ``release:block:gefacmp_dr_add4``, ``release:bench:dualrail4``, ``gefacmp:spec:dualrail_invalid``.
+   * - DR-2
+     - The block named core cells that had no views, so it could never route.
+     - The first block uses kit OR gates, gefacmp_c2r_1 trees and a bank of mirror and 12T adders. Each core cell joins the block when it is drawn.
+     - Not built yet: ``release:block:gefacmp_dr_add4``, ``gefacmp:routed``.
+   * - DR-3
+     - Chains, buffers and loads shared one supply, and the CPL rails overlapped.
+     - The middle cell of each chain has its own supply source, each chain its own buffers, each CPL rail its own ideal source and inverter pair.
+     - Not built yet: ``release:bench:rca5``.
+   * - DR-4
+     - Pass cells lose swing on both sides, so slews, arcs and binding swing rows cannot be met.
+     - Both levels are measured in every state and corner. Reduced-swing cells state ``levels`` and go into a second Liberty file per corner.
+     - Not built yet: ``release:cell:gefacmp_fa_pt12_1``, ``release:cell:gefacmp_fa_pt9_1``, ``release:bench:rca5``. The mirror adder restores both levels; the ``logic`` check of signoff run finds its outputs within 10% of a rail at all six corners.
+   * - DR-5
+     - Input capacitance of a pass-through pin was taken at the largest load.
+     - ``capacitance`` is measured under the conditions of signoff's capacitance deck, with both extremes in the ranges.
+     - Not built yet: ``release:cell:gefacmp_fa_pt12_1``, ``gefacmp:arcs``.
+   * - DR-6
+     - The benches ran the 155 C and supply rows at every corner and overran the budget.
+     - One rca5 deck per corner holds every chain. The 155 C rows run at the typical corner, vmin at the typical corner and 27 C.
+     - The corner lists of those rows are in the locked limits, which the ``lock`` check of signoff run holds. The bench itself is not built yet: ``release:bench:rca5``, ``release:bench:vmin``.
+   * - DR-7
+     - At low supply the nominal vector period measured slowness, not swing.
+     - vmin bisects to 10 mV in one session, scales the period with the measured delay and judges settled levels.
+     - Not built yet: ``release:bench:vmin``.
+   * - DR-8
+     - Every code word at transistor level took an hour a corner.
+     - A directed list of about 24 words at transistor level; all 512 words in Icarus Verilog.
+     - Not built yet: ``release:bench:dualrail4``.
+   * - DR-9
+     - About 1,200 characterisation decks did not fit the budget.
+     - One ngspice process per cell, corner and related pin, looping over slews; ``max_capacitance`` bounds pass outputs.
+     - Not built yet: ``gefacmp:liberty``, ``gefacmp:arcs`` (the characteriser is the next change).
+   * - DR-10
+     - The matched-delay margin ignored wire load and could be removed by buffer removal.
+     - The margin is at least 15% of the matched delay with routed wire load; delay cells are dont_touch; OpenSTA checks go against the CPL outputs.
+     - Not built yet: ``gefacmp:spec:dualrail_margin``, ``release:block:gefacmp_dr_add4``.
+   * - DR-11
+     - Area and delay bounds were looser than the kit composition.
+     - Area at most 47.1744 um2 (single rail) and 56.2464 um2 (CPL); carry delay at most 300 ps for restoring adders.
+     - Area: the ``spec`` row fa_mirror_area of signoff run passes for gefacmp_fa_mirror_1. Delay: ``gefacmp:spec:mirror_carry_delay`` (bench not built yet).
+   * - DR-12
+     - A rebuilt view was compared with itself.
+     - Every Makefile target writes under build/; only ``make views`` writes lef/ and verilog/.
+     - The ``rebuilt`` check of signoff run compares lef/ and verilog/ with build/lef and build/verilog, which CI rebuilds from an empty build/. tests/test_verilog.py compares the committed Verilog with its source.
+   * - DR-13
+     - A fault without a build step was judged on the clean GDS; a floating cut piece stopped ngspice.
+     - Each fault entry has ``build = "make CELL=NAME layout"``; the cut piece of H' keeps a diffusion connection.
+     - ``make CELL=NAME layout`` draws one cell. The faults are not built yet: ``release:fault:c2p_swapped_inputs``, ``release:fault:pt12_hbar_cut``, ``release:fault:pt12_restorer_short``.
+   * - DR-14
+     - Power of a pass cell read at its own supply pin misses the current from its input drivers.
+     - The middle cell's power is the sum of V times I over all its ports, the kit chain's included.
+     - Not built yet: ``release:case:pass_cell_port_power``, ``release:bench:rca5``.
+   * - DR-15
+     - The CPL adder draws keeper current while CI waits at a spacer.
+     - Each CPL input pair is fed from the true rail and a kit inverter of it; dualrail4 reports the supply current while inputs wait.
+     - Not built yet: ``release:case:cpl_spacer_wait_current``, ``release:bench:dualrail4``.
+   * - DR-16
+     - A PDP window that ends at CO misses the sum's energy and favours the mirror adder.
+     - PDP ratios use power averaged over the whole walk, with the windowed figure beside it.
+     - Not built yet: ``release:case:pdp_whole_walk``, ``release:bench:rca5``.
+
+Cases of the second review
+--------------------------
+
+The three cases were found by reading the plan and the specification. Each concerns a bench or block that is not built, so no simulation was run for them yet, and each rule is held in the description above and in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 22 30
+
+   * - Case
+     - Case as it held for the plan
+     - Same as
+     - State
+   * - 1
+     - With A, B and CI high the 12T adder holds CO high through a pMOS from an input while its restorer pulls it low, so the steady current comes from an input driver and the middle cell's own supply reads nanowatts.
+     - DR-14
+     - Not built yet: ``release:case:pass_cell_port_power``.
+   * - 2
+     - With A and B valid and unequal and CI at a spacer, both CPL carry nodes are pulled low and both keepers conduct for as long as CI waits.
+     - DR-15
+     - Not built yet: ``release:case:cpl_spacer_wait_current``.
+   * - 3
+     - Power averaged over the CI-to-CO delay misses the mirror adder's sum energy, which falls after CO, so its PDP ratio reads low.
+     - DR-16
+     - Not built yet: ``release:case:pdp_whole_walk``.

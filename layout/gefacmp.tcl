@@ -1,0 +1,108 @@
+# Row frame, shapes and pins shared by the gefacmp layout scripts.
+# Every coordinate is in um, with the origin at the lower left corner
+# of the cell boundary.
+
+namespace eval gefacmp {
+    variable site_width 0.48
+    variable row_height 3.78
+    variable width 0
+    variable cell ""
+    namespace export rect cut via1
+}
+
+proc gefacmp::rect {layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+# square cut of a contact type, centred on (x, y)
+proc gefacmp::cut {type x y} {
+    set half 0.08
+    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via1 region; Magic insets the 0.19 um cut by 0.005 um
+proc gefacmp::via1 {x y} {
+    rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
+proc gefacmp::start {cell sites} {
+    variable site_width
+    variable row_height
+    variable width
+    set gefacmp::cell $cell
+    set width [expr {$sites * $site_width}]
+
+    # the script is the source, so an old .mag must never be reopened
+    foreach dir $::env(GEFACMP_MAG) {
+        file delete -force [file join $dir $cell.mag]
+    }
+    load $cell -silent
+    select top cell
+    erase *
+
+    property FIXED_BBOX "0 0 $width $row_height"
+    property LEFclass CORE
+    property LEFsite CoreSite
+    property LEFsymmetry "X Y"
+    property MASKHINTS_PSD "-0.07 1.76 [expr {$width + 0.07}] 3.60 -0.07 -0.18 [expr {$width + 0.07}] 0.18"
+
+    frame
+}
+
+# wells, ties and rails, measured from the envelope of sg13g2_stdcell
+proc gefacmp::frame {} {
+    variable width
+    variable row_height
+    variable site_width
+    set top $row_height
+
+    rect nwell -0.24 1.75 [expr {$width + 0.24}] [expr {$top + 0.39}]
+
+    rect psd 0 -0.15 $width 0.15
+    rect nsd 0 [expr {$top - 0.15}] $width [expr {$top + 0.15}]
+    for {set x 0.24} {$x < $width} {set x [expr {$x + $site_width}]} {
+        cut psc $x 0
+        cut nsc $x $top
+    }
+
+    rect metal1 0 -0.22 $width 0.22
+    rect metal1 0 [expr {$top - 0.22}] $width [expr {$top + 0.22}]
+}
+
+# pins are numbered in the order of their calls
+proc gefacmp::pin {name x0 y0 x1 y1 class use} {
+    variable pins
+    lappend pins($gefacmp::cell) $name
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name c metal1
+    port make [llength $pins($gefacmp::cell)]
+    port class $class
+    port use $use
+}
+
+proc gefacmp::finish {} {
+    variable cell
+    variable width
+    variable row_height
+
+    # rails are the last ports, as in the CDL
+    pin VDD 0 [expr {$row_height - 0.22}] $width [expr {$row_height + 0.22}] inout power
+    pin VSS 0 -0.22 $width 0.22 inout ground
+
+    select top cell
+    drc check
+    drc catchup
+    set count [drc list count total]
+    if {$count ne "" && [lindex $count 0 1] > 0} {
+        puts stderr "$cell: Magic finds [lindex $count 0 1] DRC errors"
+        foreach {rule boxes} [drc listall why] {
+            puts stderr "  $rule ([llength $boxes])"
+        }
+        quit -noprompt
+        exit 1
+    }
+    gds write [file join $::env(GEFACMP_GDS) $cell.gds]
+    save [file join $::env(GEFACMP_MAG) $cell.mag]
+    puts "$cell: written"
+}
