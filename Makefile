@@ -7,18 +7,19 @@ CELLS := $(if $(CELL),$(CELL),$(CELLS_ALL))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON ?= python3
+THREADS ?= $(shell nproc)
 CONFIG := signoff/gefacmp.toml
 
 BUILD := build
 GDS := $(BUILD)/gds
 MAG := $(BUILD)/mag
 
-.PHONY: all setup layout lef extract verilog views signoff test clean check-env
+.PHONY: all setup layout lef pins extract verilog views signoff test clean check-env
 
 all: layout lef verilog
 
 setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 check-env:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
@@ -51,6 +52,14 @@ lef: check-env
 	    mv $(BUILD)/lef/$$cell.lef.tmp $(BUILD)/lef/$$cell.lef; \
 	  echo "lef $$cell"; \
 	done
+
+pins:
+	@mkdir -p $(BUILD)/log
+	@GEFACMP_LEFS="$(foreach cell,$(CELLS),lef/$(cell).lef)" openroad -threads $(THREADS) -exit -no_init \
+	  -log $(BUILD)/log/pins.log layout/pin_access.tcl > /dev/null 2>&1; \
+	  status=$$?; \
+	  grep -E "^pin access|ERROR|^Error" $(BUILD)/log/pins.log; \
+	  exit $$status
 
 extract:
 	signoff extract $(CONFIG) $(CELLS)

@@ -104,6 +104,13 @@ rect metal1 7.825 0.50 8.07 1.10
 rect metal1 7.91 0.50 8.07 3.28
 rect metal1 7.825 3.02 8.07 3.28
 
+# via landings for the router, each on a 0.48 um Metal2 track
+rect metal1 1.295 1.575 1.585 1.785
+rect metal1 3.215 1.21 3.505 1.42
+rect metal1 6.095 1.94 6.385 2.15
+rect metal1 0.175 1.30 0.625 1.90
+rect metal1 7.45 1.10 8.07 1.75
+
 gefacmp::pin A 1.91 1.94 7.27 2.10 input signal
 gefacmp::pin B 1.40 1.60 6.76 1.76 input signal
 gefacmp::pin CI 2.42 1.26 6.25 1.42 input signal

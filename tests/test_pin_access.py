@@ -1,0 +1,47 @@
+import os
+import pathlib
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "pins"
+SCRIPT = ROOT / "layout" / "pin_access.tcl"
+
+
+def run(lefs, tmp_path):
+    if shutil.which("openroad") is None:
+        pytest.fail("openroad is not installed")
+    environment = dict(os.environ, GEFACMP_LEFS=" ".join(str(lef) for lef in lefs))
+    result = subprocess.run(
+        ["openroad", "-threads", str(os.cpu_count() or 1), "-exit", "-no_init", "-log", str(tmp_path / "pins.log"), str(SCRIPT)],
+        cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=600,
+    )
+    return result.returncode, result.stdout + result.stderr
+
+
+def test_committed_cells_pass(tmp_path):
+    lefs = sorted((ROOT / "lef").glob("gefacmp_*.lef"))
+    assert lefs
+    status, output = run(lefs, tmp_path)
+    assert status == 0, output
+    assert "pin access: PASS" in output
+
+
+def test_pin_without_landing_fails(tmp_path):
+    status, output = run([CASES / "no_landing.lef"], tmp_path)
+    assert status != 0
+    assert "No access point for" in output and "/CI" in output
+
+
+def test_missing_lef_fails(tmp_path):
+    status, output = run([CASES / "missing.lef"], tmp_path)
+    assert status != 0
+    assert "no LEF at" in output
+
+
+def test_lef_without_gefacmp_cell_fails(tmp_path):
+    status, output = run([CASES / "no_cell.lef"], tmp_path)
+    assert status != 0
+    assert "hold no gefacmp cell" in output

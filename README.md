@@ -33,7 +33,7 @@ The area is that of the cell boundary, from the `signoff run` of CI. The other c
 | cells/NAME/NAME.cdl | schematic, written by hand |
 | cells/NAME/NAME.tcl | Magic layout script |
 | cells/NAME/NAME.v.in | Verilog function |
-| layout/ | row frame, shapes and pins shared by the layout scripts; LEF script |
+| layout/ | row frame, shapes and pins shared by the layout scripts; LEF and pin access scripts |
 | char/ | views generated from the sources (Verilog now; Liberty next) |
 | lef/, verilog/ | committed views, rebuilt by `make views` |
 | signoff/ | sign-off configuration, locked limits and the pending list |
@@ -46,6 +46,7 @@ The area is that of the cell boundary, from the `signoff run` of CI. The other c
 | setup | installs the Python packages of requirements.txt |
 | layout | GDS and .mag of each cell in build/gds and build/mag; `make CELL=NAME layout` draws one |
 | lef | LEF of each cell in build/lef |
+| pins | pin access of every committed LEF by OpenROAD's router, at all seven offsets of the 0.42 um Metal2 tracks, in four orientations |
 | verilog | Verilog of each cell in build/verilog |
 | extract | extracted netlists in build/extracted, by `signoff extract` |
 | views | copies build/lef and build/verilog over lef/ and verilog/ |
