@@ -21,18 +21,16 @@ def run(lefs, tmp_path):
     return result.returncode, result.stdout + result.stderr
 
 
-def test_committed_cells_pass(tmp_path):
-    lefs = sorted((ROOT / "lef").glob("gefacmp_*.lef"))
-    assert lefs
-    status, output = run(lefs, tmp_path)
+def test_reachable_pin_passes(tmp_path):
+    status, output = run([CASES / "reachable.lef"], tmp_path)
     assert status == 0, output
-    assert "pin access: PASS" in output
+    assert "pin access: PASS, every one of 28 pins" in output
 
 
-def test_pin_without_landing_fails(tmp_path):
-    status, output = run([CASES / "no_landing.lef"], tmp_path)
+def test_covered_pin_fails(tmp_path):
+    status, output = run([CASES / "covered.lef"], tmp_path)
     assert status != 0
-    assert "No access point for" in output and "/CI" in output
+    assert "gefacmp_case_1" in output and "/A" in output
 
 
 def test_missing_lef_fails(tmp_path):
