@@ -23,6 +23,8 @@ foreach net {B A CI B A A B CI CON CI B A SN} {
     lappend gates [list $net $x 0]
     set x [expr {$x + 0.51}]
 }
+# SN's contact moves 0.03 um in, so that S can keep 0.12 um from the side
+lset gates end 2 -0.03
 
 # diffusion strips, broken after the CO inverter
 foreach {x0 x1} {0.105 0.915 1.125 8.055} {
@@ -80,8 +82,8 @@ drain 2.805
 rect metal1 2.66 2.28 2.95 2.86
 drain 5.865
 rect metal1 5.72 2.62 6.01 2.84
-rect metal1 5.72 2.65 7.73 2.81
-rect metal1 7.57 2.23 7.73 2.81
+rect metal1 5.72 2.65 7.70 2.81
+rect metal1 7.54 2.23 7.70 2.81
 
 # gate tracks
 foreach net {CI B A CON} {
@@ -100,21 +102,21 @@ foreach y [list $plow $phigh] {
 }
 cut pdc 7.905 $phigh
 rect metal1 0.175 0.50 0.335 3.28
-rect metal1 7.825 0.50 8.07 1.10
-rect metal1 7.91 0.50 8.07 3.28
-rect metal1 7.825 3.02 8.07 3.28
+rect metal1 7.825 0.50 8.04 1.10
+rect metal1 7.88 0.50 8.04 3.28
+rect metal1 7.825 3.02 8.04 3.28
 
 # via landings for the router, each on a 0.48 um Metal2 track
 rect metal1 1.295 1.575 1.585 1.785
 rect metal1 3.215 1.21 3.505 1.42
 rect metal1 6.095 1.94 6.385 2.15
 rect metal1 0.175 1.30 0.625 1.90
-rect metal1 7.45 1.10 8.07 1.75
+rect metal1 7.45 1.10 8.04 1.75
 
 gefacmp::pin A 1.91 1.94 7.27 2.10 input signal
 gefacmp::pin B 1.40 1.60 6.76 1.76 input signal
 gefacmp::pin CI 2.42 1.26 6.25 1.42 input signal
-gefacmp::pin S 7.91 0.50 8.07 3.28 output signal
+gefacmp::pin S 7.88 0.50 8.04 3.28 output signal
 gefacmp::pin CO 0.175 0.50 0.335 3.28 output signal
 
 gefacmp::finish
