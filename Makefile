@@ -8,6 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON ?= python3
 THREADS ?= $(shell nproc)
+export PYTHONDONTWRITEBYTECODE := 1
 CONFIG := signoff/gefacmp.toml
 
 BUILD := build
@@ -78,7 +79,7 @@ signoff:
 	signoff run $(CONFIG)
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q
 
 clean:
 	rm -rf $(BUILD)
