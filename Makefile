@@ -27,18 +27,8 @@ check-env:
 	@test -f "$(MAGICRC)" || { echo "no Magic set-up at $(MAGICRC)" >&2; exit 1; }
 
 layout: check-env
-	@mkdir -p $(GDS) $(MAG) $(BUILD)/log
 	@for cell in $(CELLS); do \
-	  GEFACMP_GDS=$(GDS) GEFACMP_MAG=$(MAG) $(MAGIC) cells/$$cell/$$cell.tcl \
-	    > $(BUILD)/log/layout_$$cell.log 2>&1 </dev/null; \
-	  status=$$?; \
-	  grep -q "^$$cell: written" $(BUILD)/log/layout_$$cell.log || status=1; \
-	  if [ $$status -ne 0 ]; then \
-	    echo "layout of $$cell failed; see $(BUILD)/log/layout_$$cell.log" >&2; \
-	    grep -A40 "DRC errors" $(BUILD)/log/layout_$$cell.log >&2; \
-	    exit 1; \
-	  fi; \
-	  echo "layout $$cell"; \
+	  layout/draw.sh cells/$$cell/$$cell.tcl $(BUILD) || exit 1; \
 	done
 
 lef: check-env

@@ -34,9 +34,7 @@ proc gefacmp::start {cell sites} {
     set width [expr {$sites * $site_width}]
 
     # the script is the source, so an old .mag must never be reopened
-    foreach dir $::env(GEFACMP_MAG) {
-        file delete -force [file join $dir $cell.mag]
-    }
+    file delete -force [file join $::env(GEFACMP_MAG) $cell.mag]
     load $cell -silent
     select top cell
     erase *
@@ -94,13 +92,16 @@ proc gefacmp::finish {} {
     drc check
     drc catchup
     set count [drc list count total]
-    if {$count ne "" && [lindex $count 0 1] > 0} {
-        puts stderr "$cell: Magic finds [lindex $count 0 1] DRC errors"
+    if {![string is integer -strict $count]} {
+        puts stderr "$cell: Magic's DRC count is not a number: '$count'"
+        quit -noprompt
+    }
+    if {$count > 0} {
+        puts stderr "$cell: Magic finds $count DRC errors"
         foreach {rule boxes} [drc listall why] {
             puts stderr "  $rule ([llength $boxes])"
         }
         quit -noprompt
-        exit 1
     }
     gds write [file join $::env(GEFACMP_GDS) $cell.gds]
     save [file join $::env(GEFACMP_MAG) $cell.mag]
