@@ -6,6 +6,7 @@ namespace eval gefacmp {
     variable site_width 0.48
     variable row_height 3.78
     variable width 0
+    variable sites 0
     variable cell ""
     namespace export rect cut via1
 }
@@ -31,6 +32,7 @@ proc gefacmp::start {cell sites} {
     variable row_height
     variable width
     set gefacmp::cell $cell
+    set gefacmp::sites $sites
     set width [expr {$sites * $site_width}]
 
     # the script is the source, so an old .mag must never be reopened
@@ -53,13 +55,15 @@ proc gefacmp::frame {} {
     variable width
     variable row_height
     variable site_width
+    variable sites
     set top $row_height
 
     rect nwell -0.24 1.75 [expr {$width + 0.24}] [expr {$top + 0.39}]
 
     rect psd 0 -0.15 $width 0.15
     rect nsd 0 [expr {$top - 0.15}] $width [expr {$top + 0.15}]
-    for {set x 0.24} {$x < $width} {set x [expr {$x + $site_width}]} {
+    for {set site 0} {$site < $sites} {incr site} {
+        set x [expr {0.24 + $site * $site_width}]
         cut psc $x 0
         cut nsc $x $top
     }

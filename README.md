@@ -7,7 +7,7 @@ gefacmp is a cell library for the IHP SG13G2 process. It holds rival full adders
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, Magic 8.3, netgen, ngspice 45, KLayout and the `signoff` command, which is the project's sign-off. Set-up, build and sign-off of every cell:
 
 ```
-make setup all extract signoff
+make setup all pins extract signoff
 ```
 
 Tests:
