@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] .. .. layout gefacmp.tcl]
 gefacmp::start gefacmp_fa_mirror_1 17
 namespace import gefacmp::rect gefacmp::cut gefacmp::via1
 
-# rows of the plan
+# strips, contact rows and gate tracks
 set ndiff {0.48 1.12}
 set pdiff {2.58 3.30}
 set nlow 0.63
@@ -43,7 +43,7 @@ foreach gate $gates {
     lappend columns($net) $px
 }
 
-# rails
+# sources on the rails
 proc tie_vss {x} {
     cut ndc $x $::nlow
     rect metal1 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] 0.71
@@ -106,7 +106,7 @@ rect metal1 7.825 0.50 8.04 1.10
 rect metal1 7.88 0.50 8.04 3.28
 rect metal1 7.825 3.02 8.04 3.28
 
-# via landings for the router, each on a 0.48 um Metal2 track
+# Via1 landings on each pin, clear of the other tracks
 rect metal1 1.295 1.575 1.585 1.785
 rect metal1 3.215 1.21 3.505 1.42
 rect metal1 6.095 1.94 6.385 2.15
