@@ -12,7 +12,6 @@ export PYTHONDONTWRITEBYTECODE := 1
 CONFIG := signoff/gefacmp.toml
 
 BUILD := build
-GDS := $(BUILD)/gds
 MAG := $(BUILD)/mag
 
 .PHONY: all setup layout lef pins extract verilog views signoff test clean check-env

@@ -20,8 +20,10 @@ set row_height 3780
 set site_width 480
 
 # ORFS lays Metal2 tracks at 0.42 um, so a cell meets them at seven
-# offsets (its x modulo 0.42 um, in steps of 0.06 um). Each cell is placed
-# at all seven, followed by sg13g2_xor2_1, in four rows: R0, MX, MY, R180.
+# offsets (its site index modulo 7). Each cell is placed once at every
+# offset, followed by sg13g2_xor2_1, in four rows: R0, MX, MY and R180.
+# sg13g2_fill_1 pads the row up to the next offset, so that every copy
+# abuts a kit cell on both sides whatever the cell's width.
 set cells {}
 foreach lib [$db getLibs] {
     foreach master [$lib getMasters] {
@@ -36,6 +38,7 @@ if {[llength $cells] == 0} {
 }
 
 set neighbour [$db findMaster sg13g2_xor2_1]
+set filler [$db findMaster sg13g2_fill_1]
 set count 0
 set width 0
 set rows {R0 R0 MX MX R0 MY MX R180}
@@ -44,8 +47,15 @@ foreach master $cells {
     foreach {row_orient orient} $rows {
         set y [expr {$row_height * (1 + $row)}]
         set x 0
+        set offsets {}
         for {set phase 0} {$phase < 7} {incr phase} {
-            foreach part [list $master $neighbour] {
+            set pad [expr {($phase - $x / $site_width) % 7}]
+            set parts [lrepeat $pad $filler]
+            lappend parts $master $neighbour
+            foreach part $parts {
+                if {$part eq $master} {
+                    lappend offsets [expr {$x / $site_width % 7}]
+                }
                 set inst [odb::dbInst_create $block $part i$count]
                 $inst setOrient [expr {$part eq $master ? $orient : $row_orient}]
                 $inst setLocation $x $y
@@ -61,6 +71,7 @@ foreach master $cells {
                 incr count
             }
         }
+        puts "pin access: [$master getName] in $orient at offsets [lsort -integer $offsets]"
         lappend row_orients $row_orient
         set width [expr {max($width, $x)}]
         incr row
