@@ -10,13 +10,14 @@ PYTHON ?= python3
 THREADS ?= $(shell nproc)
 export PYTHONDONTWRITEBYTECODE := 1
 CONFIG := signoff/gefacmp.toml
+TYPICAL := tt_1p20V_27C
 
 BUILD := build
 MAG := $(BUILD)/mag
 
-.PHONY: all setup layout lef pins extract verilog views signoff test clean check-env
+.PHONY: all setup layout lef pins extract lib verilog views signoff test clean check-env
 
-all: layout lef verilog
+all: layout lef extract lib verilog
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -54,14 +55,23 @@ pins:
 extract:
 	signoff extract $(CONFIG) $(CELLS)
 
+# every cell goes into each corner's Liberty, so lib ignores CELL
+lib:
+	$(PYTHON) -m char.lib --limits signoff/gefacmp.limits.toml --out $(BUILD)/lib --run $(BUILD)/char \
+	  --extracted $(BUILD)/extracted --lef $(BUILD)/lef --jobs $(THREADS) \
+	  $(foreach cell,$(CELLS_ALL),cells/$(cell)/$(cell).toml)
+
 verilog:
 	@mkdir -p $(BUILD)/verilog
-	$(PYTHON) -m char.verilog --out $(BUILD)/verilog $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v.in)
+	$(PYTHON) -m char.verilog --out $(BUILD)/verilog --lib $(BUILD)/lib/gefacmp_$(TYPICAL).lib \
+	  $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v.in)
 
 views:
-	@test -d $(BUILD)/lef && test -d $(BUILD)/verilog || { echo "run make lef verilog first" >&2; exit 1; }
-	mkdir -p lef verilog
+	@test -d $(BUILD)/lef && test -d $(BUILD)/lib && test -d $(BUILD)/verilog \
+	  || { echo "run make lef lib verilog first" >&2; exit 1; }
+	mkdir -p lef lib verilog
 	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/verilog/*.v verilog/
 
 signoff:

@@ -1,0 +1,159 @@
+"""Figures from the output of the characterisation decks."""
+
+import dataclasses
+import math
+import re
+
+from char import boolean, deck
+
+LINE = re.compile(r"^(\w+)\s*=\s*(\S+)")
+MARK = re.compile(r"^point (\d+) (\d+) (begins|done)$")
+TROUBLE = re.compile(r"\bfailed\b|^error|\berror:|^fatal|singular matrix|timestep too small|\baborted\b", re.I)
+
+# an output counts as settled within this share of the supply of its rail
+SETTLED = 0.02
+
+
+class MeasureError(Exception):
+    pass
+
+
+def number(name, value, where):
+    try:
+        found = float(value)
+    except ValueError:
+        raise MeasureError(f"{where}: {name} is {value!r}, not a number") from None
+    if not math.isfinite(found):
+        raise MeasureError(f"{where}: {name} is {value}")
+    return found
+
+
+def read_points(text, slews, loads, source="ngspice output"):
+    """Measures of each slew and load index, from the arc deck's output."""
+    points, current, opened = {}, None, None
+    for line_number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        where = f"{source}, line {line_number}"
+        if TROUBLE.search(line):
+            raise MeasureError(f"{where}: {line}")
+        mark = MARK.match(line)
+        if mark:
+            key, what = (int(mark.group(1)), int(mark.group(2))), mark.group(3)
+            if what == "begins":
+                if current is not None or key in points:
+                    raise MeasureError(f"{where}: point {key} begins out of order")
+                current, opened = {}, key
+            else:
+                if current is None or key != opened:
+                    raise MeasureError(f"{where}: point {key} ends without its start")
+                points[key] = current
+                current = None
+            continue
+        match = LINE.match(line)
+        if match and current is not None:
+            current[match.group(1)] = number(match.group(1), match.group(2), where)
+    if current is not None:
+        raise MeasureError(f"{source}: point {opened} never finished; the output is truncated")
+    expected = {(slew, load) for slew in range(len(slews)) for load in range(len(loads))}
+    missing = sorted(expected - set(points))
+    if missing:
+        raise MeasureError(f"{source}: {len(missing)} of {len(expected)} index points are missing, "
+                           f"first {missing[0]}; the output is truncated")
+    return points
+
+
+def take(values, name, where):
+    if name not in values:
+        raise MeasureError(f"{where}: no measure {name}")
+    return values[name]
+
+
+@dataclasses.dataclass
+class Edge:
+    """One input edge at one slew and load index."""
+    window: object
+    slew: int
+    load: int
+    delay: dict          # output -> ns, from the input's 50% to the output's 50%
+    transition: dict     # output -> ns, 20% to 80%
+    energy: float        # pJ from the supply over the window, leakage included
+    charge: float        # pC into the switching input over the window
+    span: float          # ns over which energy and charge are taken
+
+
+def edges(cell, corner, plan, points, slews=deck.SLEWS, loads=deck.LOADS, source="deck"):
+    found = []
+    vdd = corner.vdd
+    for (slew_index, load_index), values in sorted(points.items()):
+        slew = slews[slew_index]
+        width = deck.window_ns(cell, slew)
+        ramp = slew / deck.RAMP_SHARE
+        where = f"{source}, slew {slew} ns, load {loads[load_index]} pF"
+        for window in plan:
+            tag = f"{window.index}"
+            levels = {output: take(values, f"v_{tag}_{output.lower()}", where) for output in cell.outputs}
+            check_levels(cell, window, levels, vdd, f"{where}, window {window.index}")
+            if window.kind == "settle":
+                continue
+            start = window.index * width
+            delay, transition = {}, {}
+            for output, edge in window.switching:
+                times = {share: take(values, f"t{share}_{tag}_{output.lower()}", where) * 1e9
+                         for share in (20, 50, 80)}
+                order = [times[20], times[50], times[80]]
+                if edge == "fall":
+                    order.reverse()
+                if order != sorted(order):
+                    raise MeasureError(f"{where}: {output} crosses 20%, 50% and 80% out of order in window "
+                                       f"{window.index}")
+                if order[-1] > start + width:
+                    raise MeasureError(f"{where}: {output} crosses after window {window.index} ends")
+                delay[output] = times[50] - (start + ramp / 2)
+                transition[output] = abs(times[80] - times[20])
+            energy = -take(values, f"e_{tag}", where) * vdd * 1e12
+            charge = -take(values, f"q_{tag}", where) * 1e12
+            found.append(Edge(window, slew_index, load_index, delay, transition, energy, charge,
+                              width - deck.END_NS))
+    return found
+
+
+def check_levels(cell, window, levels, vdd, where):
+    state = window.state
+    for output, level in levels.items():
+        expected = vdd if cell.value(output, state) else 0.0
+        if abs(level - expected) > SETTLED * vdd:
+            raise MeasureError(f"{where}: {output} is at {level:.4g} V, not within {SETTLED:.0%} of "
+                               f"{expected:g} V at the end of the window; raise settle_ns")
+
+
+@dataclasses.dataclass
+class Leakage:
+    state: dict
+    power: float         # pW from every source, input drivers included
+    supply: float        # pW from the supply alone
+
+
+def read_leakage(text, cell, corner, states, source="ngspice output"):
+    values = {}
+    for line_number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        where = f"{source}, line {line_number}"
+        if TROUBLE.search(line):
+            raise MeasureError(f"{where}: {line}")
+        match = LINE.match(line)
+        if match:
+            values[match.group(1)] = number(match.group(1), match.group(2), where)
+    found = []
+    for index, state in enumerate(states):
+        power = take(values, f"leak_{index}", source)
+        supply = take(values, f"supply_{index}", source)
+        if power <= 0 or supply <= 0:
+            raise MeasureError(f"{source}: leakage in {boolean.when(state)} is {power:g} W, "
+                               f"{supply:g} W from the supply")
+        for output in cell.outputs:
+            level = take(values, f"level_{index}_{output.lower()}", source)
+            expected = corner.vdd if cell.value(output, state) else 0.0
+            if abs(level - expected) > SETTLED * corner.vdd:
+                raise MeasureError(f"{source}: {output} is at {level:.4g} V in {boolean.when(state)}")
+        found.append(Leakage(state, power * 1e12, supply * 1e12))
+    return found

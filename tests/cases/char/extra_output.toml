@@ -1,0 +1,5 @@
+inputs = ["A"]
+outputs = ["Y", "Z"]
+
+[function]
+Y = "!A"

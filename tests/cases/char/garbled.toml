@@ -1,0 +1,2 @@
+inputs = ["A"
+outputs = ["Y"]

@@ -1,0 +1,5 @@
+inputs = ["A", "B"]
+outputs = ["Y"]
+
+[function]
+Y = "!A"

@@ -1,0 +1,5 @@
+inputs = ["A", "B", "S"]
+outputs = ["X"]
+
+[function]
+X = "(A & !S) | (B & S)"

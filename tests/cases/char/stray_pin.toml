@@ -1,0 +1,5 @@
+inputs = ["A"]
+outputs = ["Y"]
+
+[function]
+Y = "!(A & D)"

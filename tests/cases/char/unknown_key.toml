@@ -1,0 +1,6 @@
+inputs = ["A"]
+outputs = ["Y"]
+drive = 2
+
+[function]
+Y = "!A"

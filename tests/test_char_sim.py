@@ -1,0 +1,52 @@
+import os
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+from char import liberty
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build" / "extracted" / "gefacmp_fa_mirror_1.spice"
+TYPICAL = ROOT / "lib" / "gefacmp_tt_1p20V_27C.lib"
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+
+@pytest.fixture(scope="module")
+def second(tmp_path_factory):
+    """The mirror adder in a deck of its own, with a 2 ps step limit and reltol=1e-4."""
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing; run make extract before the tests")
+    folder = tmp_path_factory.mktemp("second")
+    deck = (ROOT / "tests" / "cases" / "char" / "mirror_carry.sp").read_text()
+    deck = deck.format(models=KIT / "models" / "cornerMOSlv.lib", netlist=NETLIST)
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("".join(f"osdi {KIT / 'osdi' / name}\n" for name in ("psp103.osdi",)))
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout[-2000:]
+    figures = dict(re.findall(r"^(delay_rise|delay_fall|leakage)\s*=\s*(\S+)", run.stdout, re.M))
+    assert set(figures) == {"delay_rise", "delay_fall", "leakage"}, run.stdout[-2000:]
+    return {name: float(value) for name, value in figures.items()}
+
+
+def typical_cell():
+    return liberty.parse(TYPICAL.read_text()).one("cell", "gefacmp_fa_mirror_1")
+
+
+def test_carry_delay_agrees_with_a_second_simulation(second):
+    carry = [arc for arc in typical_cell().one("pin", "CO").find("timing")
+             if arc.attributes["related_pin"] == "CI" and arc.attributes.get("when") == "A&!B"][0]
+    rise = carry.one("cell_rise").values()[1][1]
+    fall = carry.one("cell_fall").values()[1][1]
+    simulated_rise, simulated_fall = second["delay_rise"] * 1e9, second["delay_fall"] * 1e9
+    assert rise == pytest.approx(simulated_rise, rel=0.02)
+    assert fall == pytest.approx(simulated_fall, rel=0.02)
+    # the two edges differ by more than the tolerance, so a swapped edge would fail
+    assert abs(simulated_rise - simulated_fall) > 0.04 * simulated_rise
+
+
+def test_leakage_agrees_with_a_second_simulation(second):
+    states = {group.attributes["when"]: float(group.attributes["value"])
+              for group in typical_cell().find("leakage_power")}
+    assert states["A&!B&CI"] == pytest.approx(second["leakage"] * 1e12, rel=0.01)
