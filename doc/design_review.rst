@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the design review of the plan (DR-1 to DR-16), and each case of the second review of the plan, is listed with the test or run that covers it. A finding whose part is not built yet names the row of signoff/pending that holds it open. "signoff run" is ``signoff run signoff/gefacmp.toml`` as CI runs it.
+Each finding of the three reviews of the plan (DR-1 to DR-21), and each case of the second review, is listed with the test or run that covers it. A finding whose part is not built yet names the row of signoff/pending that holds it open. "signoff run" is ``signoff run signoff/gefacmp.toml`` as CI runs it.
 
 Findings
 --------
@@ -29,11 +29,11 @@ Findings
    * - DR-4
      - Pass cells lose swing on both sides, so slews, arcs and binding swing rows cannot be met.
      - Both levels are measured in every state and corner. Reduced-swing cells state ``levels`` and go into a second Liberty file per corner.
-     - Not built yet: ``release:cell:gefacmp_fa_pt12_1``, ``release:cell:gefacmp_fa_pt9_1``, ``release:bench:rca5``. The mirror adder restores both levels; the ``logic`` check of signoff run finds its outputs within 10% of a rail at all six corners.
+     - Not built yet: ``release:cell:gefacmp_fa_pt12_1``, ``release:cell:gefacmp_fa_pt9_1``, ``release:bench:rca5``. The mirror adder restores both levels: the ``logic`` check of signoff run finds its outputs within 10% of a rail at all six corners, and ``make lib`` stops unless every output ends every window within 2% of its rail at every index point and corner (tests/test_char_measure.py holds the limit from both sides).
    * - DR-5
      - Input capacitance of a pass-through pin was taken at the largest load.
      - ``capacitance`` is measured under the conditions of signoff's capacitance deck, with both extremes in the ranges.
-     - Not built yet: ``release:cell:gefacmp_fa_pt12_1``, ``gefacmp:arcs``.
+     - For the mirror adder, whose inputs reach only gates, the ``arcs`` check of signoff run finds each pin's capacitance within its factor of charge over swing at all six corners, and the ranges span every side state and load (tests/test_char_results.py). The pass-through pins are not built yet: ``release:cell:gefacmp_fa_pt12_1``.
    * - DR-6
      - The benches ran the 155 C and supply rows at every corner and overran the budget.
      - One rca5 deck per corner holds every chain. The 155 C rows run at the typical corner, vmin at the typical corner and 27 C.
@@ -49,7 +49,7 @@ Findings
    * - DR-9
      - About 1,200 characterisation decks did not fit the budget.
      - One ngspice process per cell, corner and related pin, looping over slews; ``max_capacitance`` bounds pass outputs.
-     - Not built yet: ``gefacmp:liberty``, ``gefacmp:arcs`` (the characteriser is the next change).
+     - char/ runs one ngspice process for each cell and corner, a walk through every input edge once with the slews and loads in turn, which took fewer core seconds than a process for each related pin (doc/characterisation.rst). CI prints each cell and corner's wall time. On 2 cores the mirror adder's six corners take about 4.5 minutes of the step's 12, so nine cells are projected to overrun the budget (doc/characterisation.rst, Run time). Pass outputs and their ``max_capacitance`` are not built yet: ``release:cell:gefacmp_fa_pt12_1``.
    * - DR-10
      - The matched-delay margin ignored wire load and could be removed by buffer removal.
      - The margin is at least 15% of the matched delay with routed wire load; delay cells are dont_touch; OpenSTA checks go against the CPL outputs.
@@ -60,8 +60,8 @@ Findings
      - Area: the ``spec`` row fa_mirror_area of signoff run passes for gefacmp_fa_mirror_1. Delay: ``gefacmp:spec:mirror_carry_delay`` (bench not built yet).
    * - DR-12
      - A rebuilt view was compared with itself.
-     - Every Makefile target writes under build/; only ``make views`` writes lef/ and verilog/.
-     - The ``rebuilt`` check of signoff run compares lef/ and verilog/ with build/lef and build/verilog, which CI rebuilds from an empty build/. tests/test_verilog.py compares the committed Verilog with its source.
+     - Every Makefile target writes under build/; only ``make views`` writes lef/, lib/ and verilog/. The corners' ``lib`` entries read build/lib.
+     - The ``rebuilt`` check of signoff run compares lef/, lib/ and verilog/ with build/lef, build/lib and build/verilog, which CI rebuilds from an empty build/. tests/test_verilog.py compares the committed Verilog with its source and the committed typical Liberty.
    * - DR-13
      - A fault without a build step was judged on the clean GDS; a floating cut piece stopped ngspice.
      - Each fault entry has ``build = "make CELL=NAME layout"``; the cut piece of H' keeps a diffusion connection.
@@ -78,6 +78,26 @@ Findings
      - A PDP window that ends at CO misses the sum's energy and favours the mirror adder.
      - PDP ratios use power averaged over the whole walk, with the windowed figure beside it.
      - Not built yet: ``release:case:pdp_whole_walk``, ``release:bench:rca5``.
+   * - DR-17
+     - The budget took a cell's drawn checks from a throwaway inverter and had no line for pin access.
+     - The budget is redone from the first cell's measured CI with a line for pin access, which is made cheaper without dropping an offset or orientation.
+     - CI prints each step's wall time. On a clean clone on 2 cores, ``make pins`` took 52 s for the one cell, so nine cells are projected to overrun its 4 minutes; pin access is not yet made cheaper.
+   * - DR-18
+     - The resizer may swap or buffer gefacmp cells, so the routed block is not the circuit that the benches simulate, and the 12T bank's restorer current reaches the block's supply.
+     - Every gefacmp instance is dont_touch, ``make block`` fails when instances or masters differ from the structural Verilog, and the waiting current is read on the dual-rail part's supply.
+     - Not built yet: ``release:block:gefacmp_dr_add4``, ``release:case:cpl_spacer_wait_current``.
+   * - DR-19
+     - pdp_aj over the whole walk scaled with the vector period and was not the paper's product.
+     - pdp_aj is the windowed power times the carry delay; the ratio rows use pdp_walk_aj at one corner, and energy_fj compares corners.
+     - Not built yet: ``release:bench:rca5``, ``release:case:pdp_whole_walk``.
+   * - DR-20
+     - A CI-to-CO mean over transitions that CI does not cause, such as 001 to 110, reads far below the true delay.
+     - Only the 12 transitions whose new state has A unlike B and whose CI changes enter carry_delay_ps, and a test covers 001 to 110.
+     - Not built yet: ``release:bench:rca5``.
+   * - DR-21
+     - Transient settings were approved on delay and energy alone, and chgtol was larger than the charge of a node at low supply.
+     - The bench's settings are held to a 2 ps Gear reference in settled levels too, on a pass-transistor chain at ss_1p08V_m40C, and vmin scales chgtol with the supply.
+     - Not built yet: ``release:bench:rca5``, ``release:bench:vmin``. The characteriser's own settings were held to a Gear reference in delay, transition, energy and charge (doc/characterisation.rst), and its windows must end within 2% of a rail.
 
 Cases of the second review
 --------------------------

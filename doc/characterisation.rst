@@ -1,0 +1,125 @@
+Characterisation
+================
+
+The Liberty files in lib/ are made by char/, gefacmp's characteriser, from ngspice 45 runs on the kit's PSP models. Each cell is simulated from the very netlist that ``signoff extract`` writes to build/extracted, with the model section of cornerMOSlv.lib that its corner names (mos_tt or mos_ss), so that the ``arcs`` check of signoff run simulates the same circuit. ``make lib`` writes build/lib/gefacmp_CORNER.lib for the six corners of the locked limits, and ``make views`` copies them over lib/.
+
+Each cell is described in cells/NAME/NAME.toml by its inputs, outputs and functions in Liberty notation, and by ``settle_ns``, the time an output needs to settle after its input ramp at the heaviest load and the slowest corner.
+
+.. code-block:: toml
+
+   inputs = ["A", "B", "CI"]
+   outputs = ["S", "CO"]
+   settle_ns = 8
+
+   [function]
+   S = "A ^ B ^ CI"
+   CO = "(A & B) | (CI & (A | B))"
+
+Stimulus
+--------
+
+One ngspice process characterises one cell at one corner. A copy of the cell walks through every input edge of its truth table exactly once: from all inputs low, each input is toggled once from each of the 2\ :sup:`n` input states, an Eulerian circuit of the input cube, so that every edge is a measured arc or event and no window is spent settling side inputs. The three-input adders take 24 edges and a settling window at the start.
+
+Every input is driven by its own ideal source with a straight ramp, whose 20% to 80% time is the index slew. The walk is repeated for each of the 49 points of the kit's grid, the slews 0.0186 ns to 2.5074 ns by ``alterparam`` and ``reset``, and the loads 0.001 pF to 0.3 pF by ``alter`` on a capacitor at each output. Each edge owns a window of its ramp plus ``settle_ns``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Integration
+     - Gear, reltol=1e-3, chgtol=1e-16, trtol=0.5
+   * - Step limit
+     - one fiftieth of a window
+   * - Threads
+     - one for each ngspice process, ``make lib THREADS=N`` processes at once
+   * - Run folder
+     - build/char/CELL/CORNER/{arcs,leakage}, with the deck, its .spiceinit and the log
+
+Measurement
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How it is taken
+   * - Delay
+     - from the input at 50% of the supply (the middle of its ramp) to the output's first 50% crossing in the expected direction after the window starts
+   * - Transition
+     - 20% to 80% of the supply
+   * - Internal energy
+     - the supply's charge over the window times the supply, less the static supply leakage of the states before and after the edge, less C times VDD squared for each output that rises; where two outputs switch on one edge, each output's table holds half
+   * - Pin capacitance
+     - charge into the pin over the window divided by the supply; ``capacitance`` is taken at the fastest slew and the lightest load, the conditions under which the ``arcs`` check of signoff run takes its charge
+   * - Leakage
+     - an operating point in each of the 2\ :sup:`n` input states, summing V times I over the supply and every input source, so that gate current drawn from the input drivers counts
+
+Every window must end with each output within 2% of its rail, and every switching output must cross 20%, 50% and 80% in order inside its window. A failed measure, a truncated output, a missing index point, an unparsed number or a ngspice error stops ``make lib``, and the message names the point, the window and the run folder.
+
+Liberty
+-------
+
+The header follows the kit's: units of ns, pF, V, uA and pW, the 7 by 7 grid of slews and loads, 50% delay and 20% to 80% slew thresholds, and the corner's process, voltage and temperature as operating conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Contents
+   * - timing
+     - one arc for each input, output and side state that sensitises it, with its ``when`` and ``sdf_cond``, and one arc without a condition that holds at each grid point the slowest side state; its sense is non_unate where the states disagree
+   * - internal_power
+     - one for each input and side state, and one without a condition that holds their mean
+   * - leakage_power
+     - one for each input state; ``cell_leakage_power`` is their mean
+   * - input pin
+     - ``capacitance`` is the mean of rise and fall, each taken at the fastest slew and lightest load over every side state; the ranges span every side state and load at the fastest slew
+   * - output pin
+     - function, ``min_capacitance`` 0.001 pF and ``max_capacitance`` 0.3 pF
+
+The Verilog view's specify block is generated from the typical Liberty (tt_1p20V_27C). Each arc becomes a path, conditional where the arc has a ``when`` and ``ifnone`` for the arc without one, and its rise and fall delays are the tables' values at an input slew of 0.0966 ns and a load of 0.0234 pF.
+
+Accuracy
+--------
+
+The integration settings were chosen on the mirror adder at ss_1p08V_m40C against a reference run of the same walk with Gear, reltol=1e-4 and a 5 ps step limit, at the slews 0.0186, 0.3294 and 2.5074 ns and all seven loads. These were one-off runs made while choosing the settings, and CI does not repeat them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Worst delay error
+     - Worst transition error
+     - Worst energy error
+     - Worst charge error
+     - Time, three slews
+   * - chosen: trtol=0.5, a step limit of a fiftieth of a window, loads in turn
+     - 0.3%
+     - 2.4% (2 ps of 84 ps)
+     - 1.6%
+     - 1.1%
+     - 35 s
+   * - trtol=1, seven copies side by side
+     - 0.4%
+     - 2.9% (2.8 ps of 96 ps)
+     - 2.4%
+     - 1.9%
+     - 49 s
+   * - default trtol, seven copies side by side, the edges of pin A alone
+     - 3.5%
+     - 34% (25 ps of 73 ps)
+     - 13%
+     - 12%
+     - 14 s
+
+The errors above 0.1% of delay all fall on the fastest outputs, at the lightest load under the slowest input ramp. The signoff run of CI compares every table with a fresh ngspice run at one grid point and at any sharp bend, within 5% or 2 ps.
+
+tests/test_char_sim.py holds one delay and one leakage figure of the committed typical Liberty against a second simulation of its own deck (tests/cases/char/mirror_carry.sp, Gear with reltol=1e-4 and a 2 ps step limit). CI to CO of the mirror adder with A high and B low, at 0.0966 ns and 0.0234 pF, must agree within 2%, which is less than half the 9% between the rising and falling edges, and the leakage with A and CI high within 1%.
+
+Run time
+--------
+
+Loads were first simulated as seven copies of the cell side by side. Every copy then follows the union of all copies' time points, and a walk of the mirror adder at ss_1p08V_m40C took 110 to 116 s with six corners running at once on 8 cores. With the loads in turn on a single copy it takes 86 s on one otherwise idle core. In CI on a clean clone held to 2 cores, the six corners took 77 to 92 s each and the whole ``lib`` step 249 s. A deck for each related pin, with settling windows between side states, would have cost about 140 s a corner, estimated from runs at three slews. The ``lib`` step prints each slew as it finishes and each cell and corner's wall time.
+
+The step's budget is 12 minutes on 2 cores for nine cells at six corners. The mirror adder is the largest single-rail cell, but scaled by transistors and input edges the nine cells of the first release would take about 20 minutes, so the budget is not yet met. Accuracy was not traded for it, because the error at the chosen settings is already about half of what the ``arcs`` check allows on transitions.

@@ -1,13 +1,13 @@
 # gefacmp
 
-gefacmp is a cell library for the IHP SG13G2 process. It holds rival full adders (mirror, 12T pass-transistor, CPL, hybrid and 9T) and the C-elements of a dual-rail asynchronous datapath. Each cell is drawn by a Magic Tcl script in the 3.78 um row of sg13g2_stdcell, abuts the kit's cells, and is extracted and simulated on the kit's PSP models in ngspice.
+gefacmp is a cell library for the IHP SG13G2 process. It holds rival full adders (mirror, 12T pass-transistor, CPL, hybrid and 9T) and the C-elements of a dual-rail asynchronous datapath. Each cell is drawn by a Magic Tcl script in the 3.78 um row of sg13g2_stdcell, abuts the kit's cells, and is extracted and characterised on the kit's PSP models in ngspice at six corners.
 
 ## Use
 
-The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, Magic 8.3, netgen, ngspice 45, KLayout and the `signoff` command, which is the project's sign-off. Set-up, build and sign-off of every cell:
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, Magic 8.3, netgen, ngspice 45, KLayout, OpenROAD and the `signoff` command, which is the project's sign-off. Set-up, build, characterisation and sign-off of every cell:
 
 ```
-make setup all pins extract signoff
+make setup all pins signoff
 ```
 
 Tests:
@@ -20,11 +20,11 @@ make test
 
 ## Cells
 
-| cell | function | transistors | sites | area (um2) |
-|---|---|---|---|---|
-| gefacmp_fa_mirror_1 | full adder, S = A ^ B ^ CI, CO = majority | 28 | 17 | 30.845 |
+| cell | function | transistors | sites | area (um2) | Liberty |
+|---|---|---|---|---|---|
+| gefacmp_fa_mirror_1 | full adder, S = A ^ B ^ CI, CO = majority | 28 | 17 | 30.845 | six corners |
 
-The area is that of the cell boundary, from the `signoff run` of CI. The other cells of the first release are listed in signoff/pending until they are drawn.
+The area is that of the cell boundary, from the `signoff run` of CI. The Liberty files lib/gefacmp_CORNER.lib cover tt at 1.20 V and ss at 1.08 V, each at -40, 27 and 125 C (doc/characterisation.rst). The other cells of the first release are listed in signoff/pending until they are drawn.
 
 ## Layout
 
@@ -33,10 +33,12 @@ The area is that of the cell boundary, from the `signoff run` of CI. The other c
 | cells/NAME/NAME.cdl | schematic, written by hand |
 | cells/NAME/NAME.tcl | Magic layout script |
 | cells/NAME/NAME.v.in | Verilog function |
+| cells/NAME/NAME.toml | characterisation description: inputs, outputs, functions, settling time |
 | layout/ | row frame, shapes and pins shared by the layout scripts; LEF and pin access scripts |
-| char/ | views generated from the sources (Verilog now; Liberty next) |
-| lef/, verilog/ | committed views, rebuilt by `make views` |
+| char/ | the characteriser, which writes Liberty, and the Verilog generator |
+| lef/, lib/, verilog/ | committed views, rebuilt by `make views` |
 | signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/characterisation.rst | how the Liberty files are made, and their accuracy |
 | doc/design_review.rst | design review findings and what covers each |
 
 ## Targets
@@ -47,9 +49,10 @@ The area is that of the cell boundary, from the `signoff run` of CI. The other c
 | layout | GDS and .mag of each cell in build/gds and build/mag; `make CELL=NAME layout` draws one |
 | lef | LEF of each cell in build/lef |
 | pins | pin access of every committed LEF by OpenROAD's router, at all seven offsets of the 0.42 um Metal2 tracks, in four orientations |
-| verilog | Verilog of each cell in build/verilog |
 | extract | extracted netlists in build/extracted, by `signoff extract` |
-| views | copies build/lef and build/verilog over lef/ and verilog/ |
+| lib | Liberty of every cell at each corner in build/lib, from ngspice on the extracted netlists; `THREADS=N` runs N at once |
+| verilog | Verilog of each cell in build/verilog, with specify delays from the typical Liberty |
+| views | copies build/lef, build/lib and build/verilog over lef/, lib/ and verilog/ |
 | signoff | `signoff run signoff/gefacmp.toml` |
 | test | pytest over tests/ |
 
