@@ -22,10 +22,6 @@ class Arc:
     side: tuple          # ((pin, value), ...) of the other inputs
     sense: str           # positive_unate or negative_unate
 
-    @property
-    def state(self):
-        return dict(self.side)
-
 
 @dataclasses.dataclass
 class Cell:

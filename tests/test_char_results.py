@@ -77,6 +77,15 @@ def test_internal_energy_leaves_out_the_load_and_leakage_and_is_shared():
         ((1.0 - static) + (1.0 - static - 0.001 * 1.44) / 2) / 2)
 
 
+def test_edges_that_switch_no_output_go_to_the_input_pin():
+    found = result(MUX, edges(MUX, energy=2.0), supply=100.0)
+    groups = found.input_power("A")
+    assert [group.side for group in groups] == [{"B": 0, "S": 1}, {"B": 1, "S": 1}]
+    assert groups[0].tables["rise_power"] == [pytest.approx(2.0 - 100.0 * 10.0 * 1e-9)]
+    # the select moves nothing while both data inputs agree
+    assert [group.side for group in found.input_power("S")] == [{"A": 0, "B": 0}, {"A": 1, "B": 1}]
+
+
 def test_input_capacitance_is_charge_over_swing_with_its_ranges():
     def charge(window, load):
         sign = 1 if window.kind == "rise" else -1
