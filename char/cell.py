@@ -32,9 +32,12 @@ class Cell:
     settle_ns: float
     area: float = 0.0
     ports: list = dataclasses.field(default_factory=list)
+    trees: dict = dataclasses.field(default_factory=dict, repr=False)
 
     def value(self, output, state):
-        return boolean.evaluate(boolean.parse(self.functions[output]), state)
+        if output not in self.trees:
+            self.trees[output] = boolean.parse(self.functions[output])
+        return boolean.evaluate(self.trees[output], state)
 
     def side_states(self, pin):
         others = [name for name in self.inputs if name != pin]

@@ -13,7 +13,7 @@ LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 # share of a straight ramp between the 20% and 80% slew thresholds
 RAMP_SHARE = 0.6
 
-# levels and currents are read this long before a window ends
+# levels are read this long before a window ends
 END_NS = 0.001
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -113,14 +113,11 @@ def windows(cell):
             raise DeckError(f"{cell.name}: the walk is broken at window {len(found)}")
         pin = cell.inputs[position]
         rising = not state[pin]
-        low, high = dict(state, **{pin: 0}), dict(state, **{pin: 1})
-        switching = []
-        for output in cell.outputs:
-            was, now = cell.value(output, low if rising else high), cell.value(output, high if rising else low)
-            if was != now:
-                switching.append((output, "rise" if now else "fall"))
+        side = {name: value for name, value in state.items() if name != pin}
+        switching = tuple((output, "rise" if (sense == "positive_unate") == rising else "fall")
+                          for output, sense in cell.switching(pin, side).items())
         state[pin] = int(rising)
-        found.append(Window(len(found), pin, "rise" if rising else "fall", tuple(state.items()), tuple(switching)))
+        found.append(Window(len(found), pin, "rise" if rising else "fall", tuple(state.items()), switching))
     return found
 
 

@@ -72,31 +72,32 @@ class CellResult:
             raise ResultError(f"{self.cell.name}: no {kind} of {pin} was measured in {side}")
         return found
 
-    def arcs(self, output):
-        """Per side state arcs of output, in input order."""
+    def sensitised(self, pin, output):
+        """Side states in which pin moves output, with the sense and the input edges that raise and lower it."""
+        for side in self.cell.side_states(pin):
+            sense = self.cell.switching(pin, side).get(output)
+            if sense:
+                up, down = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+                yield side, sense, self.event(pin, side, up), self.event(pin, side, down)
+
+    def arcs(self, output, pin):
+        """Arcs from pin to output, one for each side state."""
         found = []
-        for pin in self.cell.inputs:
-            for side in self.cell.side_states(pin):
-                sense = self.cell.switching(pin, side).get(output)
-                if not sense:
-                    continue
-                rising_input = "rise" if sense == "positive_unate" else "fall"
-                falling_input = "fall" if rising_input == "rise" else "rise"
-                up, down = self.event(pin, side, rising_input), self.event(pin, side, falling_input)
-                tables = {
-                    "cell_rise": grid(up, "delay", output, self.slews, self.loads),
-                    "rise_transition": grid(up, "transition", output, self.slews, self.loads),
-                    "cell_fall": grid(down, "delay", output, self.slews, self.loads),
-                    "fall_transition": grid(down, "transition", output, self.slews, self.loads),
-                }
-                found.append(Timing(pin, side, sense, tables))
+        for side, sense, up, down in self.sensitised(pin, output):
+            tables = {
+                "cell_rise": grid(up, "delay", output, self.slews, self.loads),
+                "rise_transition": grid(up, "transition", output, self.slews, self.loads),
+                "cell_fall": grid(down, "delay", output, self.slews, self.loads),
+                "fall_transition": grid(down, "transition", output, self.slews, self.loads),
+            }
+            found.append(Timing(pin, side, sense, tables))
         return found
 
     def timing(self, output):
         """Each pin's arcs, one for each side state, then one that holds the slowest state at every point."""
         found = []
         for pin in self.cell.inputs:
-            arcs = [arc for arc in self.arcs(output) if arc.pin == pin]
+            arcs = self.arcs(output, pin)
             if not arcs:
                 continue
             senses = {arc.sense for arc in arcs}
@@ -114,7 +115,7 @@ class CellResult:
         static = (self.supply[key(before)] + self.supply[key(after)]) / 2
         return edge.energy - static * edge.span * 1e-9
 
-    def internal(self, edges, output):
+    def internal(self, edges):
         """Energy of each event less the load's CV2 where an output rises, shared by the outputs that switch."""
         rows = [[None] * len(self.loads) for _ in self.slews]
         vdd = self.corner.vdd
@@ -130,16 +131,8 @@ class CellResult:
     def power(self, output):
         found = []
         for pin in self.cell.inputs:
-            groups = []
-            for side in self.cell.side_states(pin):
-                sense = self.cell.switching(pin, side).get(output)
-                if not sense:
-                    continue
-                rising_input = "rise" if sense == "positive_unate" else "fall"
-                falling_input = "fall" if rising_input == "rise" else "rise"
-                tables = {"rise_power": self.internal(self.event(pin, side, rising_input), output),
-                          "fall_power": self.internal(self.event(pin, side, falling_input), output)}
-                groups.append(Power(pin, side, tables))
+            groups = [Power(pin, side, {"rise_power": self.internal(up), "fall_power": self.internal(down)})
+                      for side, _, up, down in self.sensitised(pin, output)]
             if groups:
                 mean = {name: pointwise_mean([group.tables[name] for group in groups]) for name in groups[0].tables}
                 found += groups + [Power(pin, None, mean)]
