@@ -1,5 +1,6 @@
 """Characterisation description of a cell, from cells/NAME/NAME.toml."""
 
+import collections
 import dataclasses
 import pathlib
 import re
@@ -7,8 +8,9 @@ import tomllib
 
 from char import boolean
 
-KEYS = {"inputs", "outputs", "function", "settle_ns"}
+KEYS = {"inputs", "outputs", "function", "settle_ns", "state", "pulse"}
 SUPPLIES = ("VDD", "VSS")
+LEVELS = {"low": 0, "high": 1}
 
 
 class CellError(Exception):
@@ -16,11 +18,25 @@ class CellError(Exception):
 
 
 @dataclasses.dataclass(frozen=True)
+class Event:
+    """One input edge from one reachable node; a node holds the inputs, then the state."""
+    before: tuple        # ((name, value), ...)
+    pin: str
+    after: tuple
+    switching: tuple     # ((output, rise or fall), ...)
+
+    @property
+    def kind(self):
+        return "rise" if dict(self.after)[self.pin] else "fall"
+
+
+@dataclasses.dataclass(frozen=True)
 class Arc:
     pin: str
     output: str
-    side: tuple          # ((pin, value), ...) of the other inputs
-    sense: str           # positive_unate or negative_unate
+    side: tuple          # ((pin, value), ...): the other inputs, and the output that holds the state where it matters
+    sense: str           # positive_unate, negative_unate or non_unate
+    events: tuple = ()   # the events of this side, one for each edge of the output
 
 
 @dataclasses.dataclass
@@ -30,35 +46,127 @@ class Cell:
     outputs: list
     functions: dict      # output -> Liberty expression as written
     settle_ns: float
+    state: dict = dataclasses.field(default_factory=dict)     # node -> next state expression
+    pulses: dict = dataclasses.field(default_factory=dict)    # input -> level of its shortest pulse
     area: float = 0.0
     ports: list = dataclasses.field(default_factory=list)
     trees: dict = dataclasses.field(default_factory=dict, repr=False)
 
+    def tree(self, name, text):
+        if name not in self.trees:
+            self.trees[name] = boolean.parse(text)
+        return self.trees[name]
+
     def value(self, output, state):
-        if output not in self.trees:
-            self.trees[output] = boolean.parse(self.functions[output])
-        return boolean.evaluate(self.trees[output], state)
+        return boolean.evaluate(self.tree(output, self.functions[output]), state)
+
+    def settle(self, inputs, state):
+        """The state that the inputs leave, from a given state; a cell that never settles fails."""
+        current = dict(state)
+        for _ in range(2 ** len(self.state) + 1):
+            values = dict(inputs, **current)
+            following = {node: int(boolean.evaluate(self.tree(f"next {node}", text), values))
+                         for node, text in self.state.items()}
+            if following == current:
+                return current
+            current = following
+        raise CellError(f"{self.name}: the state never settles with {boolean.when(inputs)}")
+
+    def node(self, inputs, state=None):
+        state = self.settle(inputs, state or {node: 0 for node in self.state})
+        return tuple((pin, int(inputs[pin])) for pin in self.inputs) + tuple(state.items())
+
+    def start(self):
+        return self.node({pin: 0 for pin in self.inputs})
+
+    def step(self, node, pin):
+        values = dict(node)
+        inputs = {name: values[name] for name in self.inputs}
+        inputs[pin] = 1 - inputs[pin]
+        return self.node(inputs, {name: values[name] for name in self.state})
+
+    def switching(self, before, after):
+        found = []
+        for output in self.outputs:
+            old, new = self.value(output, dict(before)), self.value(output, dict(after))
+            if old != new:
+                found.append((output, "rise" if new else "fall"))
+        return tuple(found)
+
+    def nodes(self):
+        """Every node that the inputs can reach from all low, in the order first reached."""
+        found, queue = [self.start()], collections.deque([self.start()])
+        while queue:
+            node = queue.popleft()
+            for pin in self.inputs:
+                following = self.step(node, pin)
+                if following not in found:
+                    found.append(following)
+                    queue.append(following)
+        return found
+
+    def events(self):
+        found = []
+        for node in self.nodes():
+            for pin in self.inputs:
+                after = self.step(node, pin)
+                found.append(Event(node, pin, after, self.switching(node, after)))
+        return found
+
+    def holder(self, node_name):
+        for output in self.outputs:
+            if self.functions[output].strip() == node_name:
+                return output
+        raise CellError(f"{self.name}: no output gives the state {node_name} as it is")
+
+    def condition(self, node, pin=None):
+        """Side of an edge of pin, or a whole node: the other inputs, and each state that they leave open."""
+        values = dict(node)
+        side = [(name, values[name]) for name in self.inputs if name != pin]
+        if self.state:
+            inputs = {name: values[name] for name in self.inputs}
+            open_states = {tuple(dict(other)[name] for name in self.state) for other in self.nodes()
+                           if all(dict(other)[name] == inputs[name] for name in self.inputs)}
+            if len(open_states) > 1:
+                side += [(self.holder(name), values[name]) for name in self.state]
+        return tuple(side)
 
     def side_states(self, pin):
-        others = [name for name in self.inputs if name != pin]
-        return list(boolean.states(others))
-
-    def switching(self, pin, side):
-        """Outputs that follow an edge of pin in a side state, with their sense."""
-        low, high = dict(side, **{pin: 0}), dict(side, **{pin: 1})
-        result = {}
-        for output in self.outputs:
-            before, after = self.value(output, low), self.value(output, high)
-            if before != after:
-                result[output] = "positive_unate" if after else "negative_unate"
-        return result
+        """Sides from which an edge of pin starts, each once."""
+        found = []
+        for event in self.events():
+            if event.pin == pin:
+                side = self.condition(event.before, pin)
+                if side not in found:
+                    found.append(side)
+        return found
 
     def arcs(self):
+        """For each pin and output, one arc for each side that moves the output."""
+        groups = {}
+        for event in self.events():
+            for output, edge in event.switching:
+                side = self.condition(event.before, event.pin)
+                groups.setdefault((event.pin, output, side), []).append((event, edge))
         found = []
-        for pin in self.inputs:
-            for side in self.side_states(pin):
-                for output, sense in self.switching(pin, side).items():
-                    found.append(Arc(pin, output, tuple(side.items()), sense))
+        for (pin, output, side), members in groups.items():
+            senses = {"positive_unate" if event.kind == edge else "negative_unate" for event, edge in members}
+            sense = senses.pop() if len(senses) == 1 else "non_unate"
+            found.append(Arc(pin, output, side, sense, tuple(event for event, _ in members)))
+        order = {pin: number for number, pin in enumerate(self.inputs)}
+        found.sort(key=lambda arc: (self.outputs.index(arc.output), order[arc.pin]))
+        return found
+
+    def pulse_tests(self, pin):
+        """Nodes from which a pulse on pin, out to its level and back, leaves another state."""
+        level = LEVELS[self.pulses[pin]]
+        found = []
+        for node in self.nodes():
+            if dict(node)[pin] == level:
+                continue
+            back = self.step(self.step(node, pin), pin)
+            if back != node:
+                found.append(node)
         return found
 
 
@@ -90,6 +198,18 @@ def read_ports(netlist, name):
     return header.group(1).split()
 
 
+def check_expressions(path, kind, expressions, known):
+    for name, text in expressions.items():
+        try:
+            used = boolean.names(boolean.parse(text))
+        except boolean.ExpressionError as error:
+            raise CellError(f"{path}: {kind} of {name}: {error}") from None
+        stray = used - known
+        if stray:
+            raise CellError(f"{path}: {kind} of {name} reads {', '.join(sorted(stray))}, "
+                            f"which is no input{' or state' if kind == 'function' else ''}")
+
+
 def load(path, lef=None, netlist=None):
     path = pathlib.Path(path)
     if not path.is_file():
@@ -107,23 +227,26 @@ def load(path, lef=None, netlist=None):
         if key not in data:
             raise CellError(f"{path}: no {key}")
     inputs, outputs, functions = list(data["inputs"]), list(data["outputs"]), dict(data["function"])
+    state, pulses = dict(data.get("state", {})), dict(data.get("pulse", {}))
     if not inputs or not outputs:
         raise CellError(f"{path}: a cell needs inputs and outputs")
     if set(functions) != set(outputs):
         raise CellError(f"{path}: functions are given for {sorted(functions)}, the outputs are {sorted(outputs)}")
-    for output, text in functions.items():
-        try:
-            used = boolean.names(boolean.parse(text))
-        except boolean.ExpressionError as error:
-            raise CellError(f"{path}: function of {output}: {error}") from None
-        stray = used - set(inputs)
-        if stray:
-            raise CellError(f"{path}: function of {output} reads {', '.join(sorted(stray))}, which is no input")
+    clash = set(state) & (set(inputs) | set(outputs))
+    if clash:
+        raise CellError(f"{path}: the state {', '.join(sorted(clash))} is named as a pin")
+    check_expressions(path, "function", functions, set(inputs) | set(state))
+    check_expressions(path, "next state", state, set(inputs) | set(state))
+    for pin, level in pulses.items():
+        if pin not in inputs or level not in LEVELS:
+            raise CellError(f"{path}: pulse {pin} = {level!r}; give an input and low or high")
 
     settle = float(data.get("settle_ns", 8.0))
     if settle <= 0:
         raise CellError(f"{path}: settle_ns must be positive")
-    cell = Cell(name, inputs, outputs, functions, settle)
+    cell = Cell(name, inputs, outputs, functions, settle, state, pulses)
+    for node in state:
+        cell.holder(node)
 
     if lef is not None:
         cell.area = read_lef_area(lef, name)
@@ -132,7 +255,12 @@ def load(path, lef=None, netlist=None):
         expected = set(inputs) | set(outputs) | set(SUPPLIES)
         if set(cell.ports) != expected:
             raise CellError(f"{netlist}: ports {' '.join(cell.ports)} differ from {path}'s pins and supplies")
+    moving = {event.pin for event in cell.events() if event.switching}
     for pin in inputs:
-        if not any(cell.switching(pin, side) for side in cell.side_states(pin)):
+        if pin not in moving:
             raise CellError(f"{path}: input {pin} never changes an output")
+    for pin in pulses:
+        if not cell.pulse_tests(pin):
+            raise CellError(f"{path}: no pulse on {pin} leaves a change behind")
     return cell
+

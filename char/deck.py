@@ -39,8 +39,11 @@ class Window:
     index: int
     pin: str             # the input that moves at the window's start; "" for the first window
     kind: str            # settle, rise or fall
-    after: tuple         # ((input, value), ...) from the window's start on
+    after: tuple         # ((name, value), ...) of the inputs, then the state, from the window's start on
     switching: tuple     # ((output, rise or fall), ...)
+    before: tuple = ()
+    condition: tuple = ()    # the side that the Liberty's when names
+    repeat: bool = False     # an edge already measured, taken again on the way to one that is not
 
     @property
     def state(self):
@@ -48,7 +51,7 @@ class Window:
 
     @property
     def side(self):
-        return {pin: value for pin, value in self.after if pin != self.pin}
+        return dict(self.condition)
 
 
 def kit_root():
@@ -105,19 +108,58 @@ def walk(inputs):
     return path
 
 
+def route(cell):
+    """Events in an order that takes each at least once from all low; repeats carry the walk between them."""
+    if not cell.state:
+        events = {(event.before, event.pin): event for event in cell.events()}
+        node = cell.start()
+        found = []
+        for before, position in walk(cell.inputs):
+            event = events[(node, cell.inputs[position])]
+            if tuple(value for _, value in event.before) != before:
+                raise DeckError(f"{cell.name}: the walk is broken at edge {len(found) + 1}")
+            found.append((event, False))
+            node = event.after
+        return found
+
+    events = cell.events()
+    leaving = {}
+    for event in events:
+        leaving.setdefault(event.before, []).append(event)
+    unused = set(events)
+    node, found = cell.start(), []
+    while unused:
+        fresh = [event for event in leaving[node] if event in unused]
+        if fresh:
+            found.append((fresh[0], False))
+            unused.discard(fresh[0])
+            node = fresh[0].after
+            continue
+        # shortest way to a node that still has an edge to take
+        paths, queue = {node: []}, [node]
+        target = None
+        while queue and target is None:
+            current = queue.pop(0)
+            for event in leaving[current]:
+                if event.after not in paths:
+                    paths[event.after] = paths[current] + [event]
+                    if any(other in unused for other in leaving[event.after]):
+                        target = event.after
+                        break
+                    queue.append(event.after)
+        if target is None:
+            raise DeckError(f"{cell.name}: {len(unused)} edges cannot be reached from all low")
+        found += [(event, True) for event in paths[target]]
+        node = target
+    return found
+
+
 def windows(cell):
-    state = {pin: 0 for pin in cell.inputs}
-    found = [Window(0, "", "settle", tuple(state.items()), ())]
-    for before, position in walk(cell.inputs):
-        if tuple(state.values()) != before:
-            raise DeckError(f"{cell.name}: the walk is broken at window {len(found)}")
-        pin = cell.inputs[position]
-        rising = not state[pin]
-        side = {name: value for name, value in state.items() if name != pin}
-        switching = tuple((output, "rise" if (sense == "positive_unate") == rising else "fall")
-                          for output, sense in cell.switching(pin, side).items())
-        state[pin] = int(rising)
-        found.append(Window(len(found), pin, "rise" if rising else "fall", tuple(state.items()), switching))
+    start = cell.start()
+    found = [Window(0, "", "settle", start, (), start, ())]
+    for event, repeat in route(cell):
+        found.append(Window(len(found), event.pin, event.kind, event.after, event.switching, event.before,
+                            cell.condition(event.before, event.pin), repeat))
     return found
 
 
@@ -192,29 +234,215 @@ def point(cell, corner, plan, slew_index, load_index, slew):
     return lines
 
 
+def preparation(cell, node):
+    """A node whose state the inputs alone set, and the input whose edge leads from it to node."""
+    def determined(candidate):
+        values = dict(candidate)
+        inputs = {pin: values[pin] for pin in cell.inputs}
+        return len({tuple(cell.settle(inputs, {name: level for name in cell.state}).items())
+                    for level in (0, 1)}) == 1
+
+    if determined(node):
+        return node, None
+    for other in cell.nodes():
+        if determined(other):
+            for pin in cell.inputs:
+                if cell.step(other, pin) == node:
+                    return other, pin
+    raise DeckError(f"{cell.name}: no single edge leads to {boolean.when(dict(node))} from a set state")
+
+
+def powers(cell, corner, index=""):
+    # gate current from the input drivers counts too
+    sources = [f"i(vdd){index}*{corner.vdd:g}"]
+    sources += [f"i(v{pin.lower()}){index}*v({pin.lower()}){index}" for pin in cell.inputs]
+    return f"-({' + '.join(sources)})", f"-i(vdd){index}*{corner.vdd:g}"
+
+
 def leakage_deck(cell, corner, netlist):
+    """Each node at its operating point; a held state is reached by sweeping one input from a set state."""
     if not cell.ports:
         raise DeckError(f"{cell.name}: the port order of the extracted netlist is unknown")
     lines = header(f"leakage {cell.name} {corner.name}", corner, netlist)
+    # straight to gmin stepping: a first Newton step from all zero finds a
+    # singular matrix on a held output, which ngspice mends but reports
+    lines.append(".option noopiter")
     connections = ["0" if port == "VSS" else port.lower() for port in cell.ports]
     lines.append(f"xc {' '.join(connections)} {cell.name}")
     lines.append(f"vdd vdd 0 {corner.vdd:g}")
     for pin in cell.inputs:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 0")
     lines += [".control", "set noaskquit"]
-    states = list(boolean.states(cell.inputs))
-    for number, state in enumerate(states):
-        for pin, value in state.items():
-            lines.append(f"alter v{pin.lower()} dc={value * corner.vdd:g}")
-        lines.append("op")
-        # gate current from the input drivers counts too
-        sources = [f"i(vdd)*{corner.vdd:g}"] + [f"i(v{pin.lower()})*v({pin.lower()})" for pin in cell.inputs]
-        lines.append(f"let leak_{number} = -({' + '.join(sources)})")
-        lines.append(f"let supply_{number} = -i(vdd)*{corner.vdd:g}")
+    nodes = cell.nodes()
+    for number, node in enumerate(nodes):
+        origin, pin = preparation(cell, node)
+        values = dict(origin)
+        for name in cell.inputs:
+            lines.append(f"alter v{name.lower()} dc={values[name] * corner.vdd:g}")
+        if pin is None:
+            lines.append("op")
+            index = ""
+        else:
+            # a DC sweep starts each point from the last, so the state is carried along
+            low, high = values[pin] * corner.vdd, (1 - values[pin]) * corner.vdd
+            lines.append(f"dc v{pin.lower()} {low:g} {high:g} {(high - low) / 24:g}")
+            lines.append(f"let last = length(v({cell.outputs[0].lower()})) - 1")
+            index = "[last]"
+        total, supply = powers(cell, corner, index)
+        lines.append(f"let leak_{number} = {total}")
+        lines.append(f"let supply_{number} = {supply}")
         lines.append(f"print supply_{number}")
         lines.append(f"print leak_{number}")
         for output in cell.outputs:
-            lines.append(f"let level_{number}_{output.lower()} = v({output.lower()})")
+            lines.append(f"let level_{number}_{output.lower()} = v({output.lower()}){index}")
             lines.append(f"print level_{number}_{output.lower()}")
     lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", states
+    return "\n".join(lines) + "\n", [dict(node) for node in nodes]
+
+
+# a held state is set up this long before a pulse, and judged this long after it
+PULSE_SETTLE_NS = 2.0
+PULSE_STEPS = 10
+
+
+def pulse_deck(cell, corner, netlist, slews=SLEWS, load=LOADS[0]):
+    """Shortest pulse on each pin of cell.pulses that still leaves its change, by bisection in ngspice."""
+    if not cell.ports:
+        raise DeckError(f"{cell.name}: the port order of the extracted netlist is unknown")
+    lines = header(f"pulse {cell.name} {corner.name}", corner, netlist)
+    tests = []
+    for pin, level_name in cell.pulses.items():
+        for node in cell.pulse_tests(pin):
+            for slew_index in range(len(slews)):
+                tests.append((pin, slew_index, node))
+
+    connections = ["0" if port == "VSS" else port.lower() for port in cell.ports]
+    lines.append(f"xc {' '.join(connections)} {cell.name}")
+    lines.append(f"vdd vdd 0 {corner.vdd:g}")
+    # each input is two sources in series, so that a pulse's return edge may
+    # start before its first edge ends
+    for pin in cell.inputs:
+        lines.append(f"v{pin.lower()} {pin.lower()} {pin.lower()}_back pwl(0 0 1 0)")
+        lines.append(f"v{pin.lower()}_back {pin.lower()}_back 0 pwl(0 0 1 0)")
+    for output in cell.outputs:
+        lines.append(f"cl_{output.lower()} {output.lower()} 0 {load:g}p")
+
+    lines += [".control", "set noaskquit"]
+    for number, (pin, slew_index, node) in enumerate(tests):
+        lines += pulse_search(cell, corner, number, pin, slews[slew_index], node)
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", tests
+
+
+def pulse_search(cell, corner, number, pin, slew, node):
+    vdd = corner.vdd
+    level = 1 if cell.pulses[pin] == "high" else 0
+    origin, edge_pin = preparation(cell, node)
+    expected = dict(cell.step(cell.step(node, pin), pin))
+    ramp = slew / RAMP_SHARE * 1e-9
+    first = (0.1 + PULSE_SETTLE_NS) * 1e-9
+    settle = PULSE_SETTLE_NS * 1e-9
+
+    lines = []
+    values = dict(origin)
+    for name in cell.inputs:
+        start = values[name] * vdd
+        points = [(0, start)]
+        if name == edge_pin:
+            start = (1 - values[name]) * vdd
+            points += [(0.1e-9, points[0][1]), (0.12e-9, start)]
+        if name == pin:
+            points += [(first, start), (first + ramp, level * vdd)]
+        lines.append(f"alter @v{name.lower()}[pwl] = [ {' '.join(f'{t:.6g} {v:.6g}' for t, v in points)} ]")
+        lines.append(f"alter @v{name.lower()}_back[pwl] = [ 0 0 1 0 ]")
+
+    checks = []
+    for output in cell.outputs:
+        sign = "gt" if cell.value(output, expected) else "lt"
+        checks.append(f"(v_{output.lower()} {sign} {vdd / 2:g})")
+    away = (1 - 2 * level) * vdd
+    tmax = max(ramp / 20, 5e-12)
+    trial = [
+        f"let returns = {first:.6g} + $width",
+        f"let returned = returns + {ramp:.6g}",
+        f"let ends = returned + {settle:.6g}",
+        "set returns = \"$&returns\"",
+        "set returned = \"$&returned\"",
+        "let judged = ends - 1e-12",
+        "set ends = \"$&ends\"",
+        "set judged = \"$&judged\"",
+        f"alter @v{pin.lower()}_back[pwl] = [ 0 0 $returns 0 $returned {away:g} ]",
+        f"tran {tmax:.6g} $ends 0 {tmax:.6g}",
+    ]
+    trial += [f"meas tran v_{output.lower()} find v({output.lower()}) at=$judged" for output in cell.outputs]
+    trial.append(f"let works = {' and '.join(checks)}")
+
+    lines += [f"set width = {ramp + settle:.6g}"] + trial
+    lines += ["if works = 0",
+              f"  echo \"pulse {number} never\"",
+              "end",
+              "set lo = 0",
+              f"set hi = {ramp + settle:.6g}",
+              f"repeat {PULSE_STEPS}",
+              "  let middle = ($lo + $hi) / 2",
+              "  set width = \"$&middle\""]
+    lines += [f"  {line}" for line in trial]
+    lines += ["  if works = 0",
+              "    set lo = \"$width\"",
+              "  else",
+              "    set hi = \"$width\"",
+              "  end",
+              "end",
+              f"echo \"pulse {number} $lo $hi\""]
+    return lines
+
+
+# an edge that moves no output is given this long after its ramp
+QUIET_NS = 2.0
+
+
+def quiet_events(cell):
+    return [event for event in cell.events() if not event.switching]
+
+
+def input_energy_deck(cell, corner, netlist, slews=SLEWS, load=LOADS[0]):
+    """Edges that move no output, each from the operating point of a set state, or one edge after it
+    where the state is held, so that nodes left floating start where the cell leaves them at rest."""
+    if not cell.ports:
+        raise DeckError(f"{cell.name}: the port order of the extracted netlist is unknown")
+    lines = header(f"input energy {cell.name} {corner.name}", corner, netlist)
+    connections = ["0" if port == "VSS" else port.lower() for port in cell.ports]
+    lines.append(f"xc {' '.join(connections)} {cell.name}")
+    lines.append(f"vdd vdd 0 {corner.vdd:g}")
+    for pin in cell.inputs:
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)")
+    for output in cell.outputs:
+        lines.append(f"cl_{output.lower()} {output.lower()} 0 {load:g}p")
+    lines += [".control", "set noaskquit"]
+
+    vdd = corner.vdd
+    edge_at = 0.1 + PULSE_SETTLE_NS
+    tests = []
+    for event in quiet_events(cell):
+        origin, prepare = preparation(cell, event.before)
+        for slew_index, slew in enumerate(slews):
+            number = len(tests)
+            tests.append((event, slew_index))
+            ramp = slew / RAMP_SHARE
+            values = dict(origin)
+            for name in cell.inputs:
+                level = values[name] * vdd
+                points = [(0, level)]
+                if name == prepare:
+                    points += [(0.1, level), (0.12, vdd - level)]
+                    level = vdd - level
+                if name == event.pin:
+                    points += [(edge_at, level), (edge_at + ramp, vdd - level)]
+                text = " ".join(f"{time:.6g}n {value:.6g}" for time, value in points)
+                lines.append(f"alter @v{name.lower()}[pwl] = [ {text} ]")
+            stop = edge_at + ramp + QUIET_NS
+            tmax = max(ramp / 20, 0.005)
+            lines.append(f"tran {tmax:.6g}n {stop:.6g}n 0 {tmax:.6g}n")
+            lines.append(f"meas tran quiet_{number} integ i(vdd) from={edge_at:.6g}n to={stop:.6g}n")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", tests

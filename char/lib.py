@@ -94,9 +94,24 @@ def characterise(cell, corner, netlist, run, progress):
 
     text, states = deck.leakage_deck(cell, corner, netlist)
     output, more = run_deck(run / "leakage", text, label, progress)
+    seconds += more
     leakage = measure.read_leakage(output, cell, corner, states, source=str(run / "leakage" / "ngspice.log"))
-    progress.finished(f"{label} in {seconds + more:.0f} s")
-    return results.CellResult(cell, corner, edges, leakage)
+
+    pulses = []
+    if cell.pulses:
+        text, tests = deck.pulse_deck(cell, corner, netlist)
+        output, more = run_deck(run / "pulse", text, label, progress)
+        seconds += more
+        pulses = measure.read_pulses(output, tests, source=str(run / "pulse" / "ngspice.log"))
+
+    quiet = []
+    if deck.quiet_events(cell):
+        text, tests = deck.input_energy_deck(cell, corner, netlist)
+        output, more = run_deck(run / "quiet", text, label, progress)
+        seconds += more
+        quiet = measure.read_quiet(output, tests, corner.vdd, source=str(run / "quiet" / "ngspice.log"))
+    progress.finished(f"{label} in {seconds:.0f} s")
+    return results.CellResult(cell, corner, edges, leakage, pulses, quiet)
 
 
 def main(argv=None):

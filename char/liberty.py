@@ -81,7 +81,34 @@ def header(name, corner, command):
         "    variable_1 : input_transition_time;",
         f"    index_1 (\"{numbers(deck.SLEWS)}\");",
         "  }",
+        "  lu_table_template (PULSE_7) {",
+        "    variable_1 : constrained_pin_transition;",
+        f"    index_1 (\"{numbers(deck.SLEWS)}\");",
+        "  }",
     ]
+
+
+def statetable(cell):
+    """One row for each input vector: the next state as L, H or N (holds)."""
+    (node, text), = cell.state.items()
+    rows = []
+    for inputs in boolean.states(cell.inputs):
+        following = {cell.settle(inputs, {node: level})[node] for level in (0, 1)}
+        if following == {0}:
+            result = "L"
+        elif following == {1}:
+            result = "H"
+        else:
+            result = "N"
+        rows.append(" ".join("H" if value else "L" for value in inputs.values()) + f" : - : {result}")
+    lines = [f"    statetable (\"{' '.join(cell.inputs)}\", \"{node}\") {{",
+             "      table : \"" + ", \\\n               ".join(rows) + "\";",
+             "    }",
+             f"    pin ({node}) {{",
+             "      direction : internal;",
+             f"      internal_node : \"{node}\";",
+             "    }"]
+    return lines
 
 
 def cell_group(result):
@@ -92,8 +119,10 @@ def cell_group(result):
     for state in result.leakage:
         lines += ["    leakage_power () {",
                   f"      value : {state.power:.6g};",
-                  f"      when : \"{boolean.when(state.state)}\";",
+                  f"      when : \"{boolean.when(dict(cell.condition(tuple(state.state.items()))))}\";",
                   "    }"]
+    if cell.state:
+        lines += statetable(cell)
 
     for output in cell.outputs:
         lines += [f"    pin ({output}) {{",
@@ -111,7 +140,8 @@ def cell_group(result):
             if arc.side is not None:
                 lines.append(f"        when : \"{boolean.when(arc.side)}\";")
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                lines += table(name, "TIMING_DELAY_7x7", arc.tables[name], 8)
+                if name in arc.tables:
+                    lines += table(name, "TIMING_DELAY_7x7", arc.tables[name], 8)
             lines.append("      }")
         for power in result.power(output):
             lines += ["      internal_power () {",
@@ -119,7 +149,8 @@ def cell_group(result):
             if power.side is not None:
                 lines.append(f"        when : \"{boolean.when(power.side)}\";")
             for name in ("rise_power", "fall_power"):
-                lines += table(name, "POWER_7x7", power.tables[name], 8)
+                if name in power.tables:
+                    lines += table(name, "POWER_7x7", power.tables[name], 8)
             lines.append("      }")
         lines.append("    }")
 
@@ -133,12 +164,20 @@ def cell_group(result):
                   f"      rise_capacitance_range ({capacitance['rise_range'][0]:.6g}, {capacitance['rise_range'][1]:.6g});",
                   f"      fall_capacitance : {capacitance['fall']:.6g};",
                   f"      fall_capacitance_range ({capacitance['fall_range'][0]:.6g}, {capacitance['fall_range'][1]:.6g});"]
+        if pin in result.pulses:
+            constraint = "fall_constraint" if cell.pulses[pin] == "low" else "rise_constraint"
+            lines += ["      timing () {",
+                      f"        related_pin : \"{pin}\";",
+                      "        timing_type : min_pulse_width;"]
+            lines += table(constraint, "PULSE_7", result.pulses[pin], 8)
+            lines.append("      }")
         for power in result.input_power(pin):
             lines.append("      internal_power () {")
             if power.side is not None:
                 lines.append(f"        when : \"{boolean.when(power.side)}\";")
             for name in ("rise_power", "fall_power"):
-                lines += table(name, "PASSIVE_POWER_7", power.tables[name], 8)
+                if name in power.tables:
+                    lines += table(name, "PASSIVE_POWER_7", power.tables[name], 8)
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")
@@ -268,9 +307,17 @@ def parse(text):
     return library
 
 
-def interpolate(group, slew, load):
-    """Bilinear value of a 7 by 7 table, clamped to its index."""
-    slews, loads, rows = group.index(1), group.index(2), group.values()
+def interpolate(group, slew, load=None):
+    """Bilinear value of a table, or linear of a one-dimensional one, clamped to its index."""
+    if load is None:
+        slews, row = group.index(1), group.values()
+        if len(row) != 1 or len(row[0]) != len(slews):
+            raise LibertyError(f"{group.kind} is not a table of one row over index_1")
+        return interpolate_rows(slews, [0.0, 1.0], [[value, value] for value in row[0]], slew, 0.0)
+    return interpolate_rows(group.index(1), group.index(2), group.values(), slew, load)
+
+
+def interpolate_rows(slews, loads, rows, slew, load):
 
     def bracket(axis, value):
         value = min(max(value, axis[0]), axis[-1])

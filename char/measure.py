@@ -133,6 +133,50 @@ class Leakage:
     supply: float        # pW from the supply alone
 
 
+PULSE = re.compile(r"^pulse (\d+) (\S+)(?: (\S+))?$")
+
+
+@dataclasses.dataclass
+class Pulse:
+    pin: str
+    slew: int
+    node: tuple
+    fails: float         # ns, the longest pulse found to leave no change
+    works: float         # ns, the shortest found to leave it
+
+
+def read_pulses(text, tests, source="ngspice output"):
+    found = {}
+    for line_number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        where = f"{source}, line {line_number}"
+        if TROUBLE.search(line):
+            raise MeasureError(f"{where}: {line}")
+        match = PULSE.match(line)
+        if not match:
+            continue
+        index = int(match.group(1))
+        if index >= len(tests):
+            raise MeasureError(f"{where}: pulse {index} was never asked for")
+        pin, slew, node = tests[index]
+        if match.group(2) == "never":
+            raise MeasureError(f"{where}: even the longest pulse on {pin} at slew index {slew} leaves no change")
+        if match.group(3) is None:
+            raise MeasureError(f"{where}: pulse {index} has one bound")
+        fails = number("lower bound", match.group(2), where) * 1e9
+        works = number("upper bound", match.group(3), where) * 1e9
+        if not 0 <= fails < works:
+            raise MeasureError(f"{where}: pulse {index} has bounds {fails:g} and {works:g} ns")
+        if index in found:
+            raise MeasureError(f"{where}: pulse {index} is given twice")
+        found[index] = Pulse(pin, slew, node, fails, works)
+    missing = [index for index in range(len(tests)) if index not in found]
+    if missing:
+        raise MeasureError(f"{source}: {len(missing)} of {len(tests)} pulse searches are missing, "
+                           f"first {missing[0]}; the output is truncated")
+    return [found[index] for index in range(len(tests))]
+
+
 def read_leakage(text, cell, corner, states, source="ngspice output"):
     values = {}
     for line_number, line in enumerate(text.splitlines(), 1):
@@ -156,4 +200,29 @@ def read_leakage(text, cell, corner, states, source="ngspice output"):
             if abs(level - expected) > SETTLED * corner.vdd:
                 raise MeasureError(f"{source}: {output} is at {level:.4g} V in {boolean.when(state)}")
         found.append(Leakage(state, power * 1e12, supply * 1e12))
+    return found
+
+
+@dataclasses.dataclass
+class Quiet:
+    event: object
+    slew: int
+    energy: float        # pJ from the supply, leakage included
+    span: float          # ns over which it is taken
+
+
+def read_quiet(text, tests, vdd, slews=deck.SLEWS, source="ngspice output"):
+    values = {}
+    for line_number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        where = f"{source}, line {line_number}"
+        if TROUBLE.search(line):
+            raise MeasureError(f"{where}: {line}")
+        match = LINE.match(line)
+        if match and match.group(1).startswith("quiet_"):
+            values[match.group(1)] = number(match.group(1), match.group(2), where)
+    found = []
+    for index, (event, slew) in enumerate(tests):
+        energy = -take(values, f"quiet_{index}", source) * vdd * 1e12
+        found.append(Quiet(event, slew, energy, slews[slew] / deck.RAMP_SHARE + deck.QUIET_NS))
     return found

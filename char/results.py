@@ -4,6 +4,12 @@ import dataclasses
 
 from char import deck
 
+# a stated pulse width is this share above the shortest one found to work,
+# and 30% below it no pulse works
+PULSE_MARGIN = 1.1
+
+DELAY_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
 
 class ResultError(Exception):
     pass
@@ -12,7 +18,7 @@ class ResultError(Exception):
 @dataclasses.dataclass
 class Timing:
     pin: str
-    side: dict           # None for the arc that holds the slowest side state
+    side: dict           # None for the arc that holds the slowest side at every point
     sense: str
     tables: dict
 
@@ -47,24 +53,38 @@ def pointwise_mean(tables):
     return [[sum(values) / len(values) for values in zip(*rows)] for rows in zip(*tables)]
 
 
+def combined_sense(senses):
+    senses = set(senses)
+    return senses.pop() if len(senses) == 1 else "non_unate"
+
+
 class CellResult:
-    def __init__(self, cell, corner, edges, leakage, slews=deck.SLEWS, loads=deck.LOADS):
+    def __init__(self, cell, corner, edges, leakage, pulses=(), quiet=(), slews=deck.SLEWS, loads=deck.LOADS):
         self.cell, self.corner = cell, corner
         self.slews, self.loads = slews, loads
         self.leakage = leakage
-        if len(leakage) != 2 ** len(cell.inputs):
-            raise ResultError(f"{cell.name}: {len(leakage)} leakage states, not {2 ** len(cell.inputs)}")
+        nodes = cell.nodes()
+        if len(leakage) != len(nodes):
+            raise ResultError(f"{cell.name}: {len(leakage)} leakage states, not {len(nodes)}")
         self.leakage_mean = sum(state.power for state in leakage) / len(leakage)
         self.supply = {key(state.state): state.supply for state in leakage}
         self.events = {}
         for edge in edges:
             window = edge.window
+            if window.repeat:
+                continue
             self.events.setdefault((window.pin, key(window.side), window.kind), []).append(edge)
         for (pin, side, kind), found in self.events.items():
             if len(found) != len(slews) * len(loads):
                 raise ResultError(f"{cell.name}: {pin} {kind} in {dict(side)} has {len(found)} "
                                   f"of {len(slews) * len(loads)} index points")
         self.capacitance = {pin: self.pin_capacitance(pin) for pin in cell.inputs}
+        self.pulses = self.pulse_widths(pulses)
+        self.quiet = list(quiet)
+        expected = len(deck.quiet_events(cell)) * len(slews)
+        if len(self.quiet) != expected:
+            raise ResultError(f"{cell.name}: {len(self.quiet)} edges that move no output were measured, "
+                              f"not {expected}")
 
     def event(self, pin, side, kind):
         found = self.events.get((pin, key(side), kind))
@@ -73,47 +93,49 @@ class CellResult:
         return found
 
     def sensitised(self, pin, output):
-        """Side states in which pin moves output, with the sense and the input edges that raise and lower it."""
-        for side in self.cell.side_states(pin):
-            sense = self.cell.switching(pin, side).get(output)
-            if sense:
-                up, down = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
-                yield side, sense, self.event(pin, side, up), self.event(pin, side, down)
+        """Each side in which pin moves output, with the sense and the edges that raise and lower it."""
+        for arc in self.cell.arcs():
+            if arc.pin != pin or arc.output != output:
+                continue
+            side = dict(arc.side)
+            moves = {"rise": None, "fall": None}
+            for event in arc.events:
+                moves[dict(event.switching)[output]] = self.event(pin, side, event.kind)
+            yield side, arc.sense, moves
 
     def arcs(self, output, pin):
-        """Arcs from pin to output, one for each side state."""
+        """Arcs from pin to output, one for each side; an arc holds only the edges that its side allows."""
         found = []
-        for side, sense, up, down in self.sensitised(pin, output):
-            tables = {
-                "cell_rise": grid(up, "delay", output, self.slews, self.loads),
-                "rise_transition": grid(up, "transition", output, self.slews, self.loads),
-                "cell_fall": grid(down, "delay", output, self.slews, self.loads),
-                "fall_transition": grid(down, "transition", output, self.slews, self.loads),
-            }
+        for side, sense, moves in self.sensitised(pin, output):
+            tables = {}
+            for direction, edges in moves.items():
+                if edges:
+                    delay, transition = DELAY_TABLES[direction]
+                    tables[delay] = grid(edges, "delay", output, self.slews, self.loads)
+                    tables[transition] = grid(edges, "transition", output, self.slews, self.loads)
             found.append(Timing(pin, side, sense, tables))
         return found
 
     def timing(self, output):
-        """Each pin's arcs, one for each side state, then one that holds the slowest state at every point."""
+        """Each pin's arcs, one for each side, then one that holds the slowest side at every point."""
         found = []
         for pin in self.cell.inputs:
             arcs = self.arcs(output, pin)
             if not arcs:
                 continue
-            senses = {arc.sense for arc in arcs}
-            sense = senses.pop() if len(senses) == 1 else "non_unate"
-            worst = {name: pointwise_max([arc.tables[name] for arc in arcs]) for name in arcs[0].tables}
+            names = [name for names in DELAY_TABLES.values() for name in names]
+            worst = {name: pointwise_max([arc.tables[name] for arc in arcs if name in arc.tables])
+                     for name in names if any(name in arc.tables for arc in arcs)}
             found += arcs
-            found.append(Timing(pin, None, sense, worst))
+            found.append(Timing(pin, None, combined_sense(arc.sense for arc in arcs), worst))
         return found
 
     def event_energy(self, edge):
-        """Supply energy of an edge less its static leakage, the mean of the states before and after, in pJ."""
+        """Supply energy of an edge less the leakage of the node before it up to the input's 50% point, and
+        of the node after it from there on, in pJ."""
         window = edge.window
-        after = window.state
-        before = dict(after, **{window.pin: 1 - after[window.pin]})
-        static = (self.supply[key(before)] + self.supply[key(after)]) / 2
-        return edge.energy - static * edge.span * 1e-9
+        crossing = self.slews[edge.slew] / deck.RAMP_SHARE / 2
+        return edge.energy - self.static(window.before, window.after, crossing, edge.span)
 
     def internal(self, edges):
         """Energy of each event less the load's CV2 where an output rises, shared by the outputs that switch."""
@@ -131,40 +153,70 @@ class CellResult:
     def power(self, output):
         found = []
         for pin in self.cell.inputs:
-            groups = [Power(pin, side, {"rise_power": self.internal(up), "fall_power": self.internal(down)})
-                      for side, _, up, down in self.sensitised(pin, output)]
+            groups = []
+            for side, _, moves in self.sensitised(pin, output):
+                tables = {f"{direction}_power": self.internal(edges) for direction, edges in moves.items() if edges}
+                groups.append(Power(pin, side, tables))
             if groups:
-                mean = {name: pointwise_mean([group.tables[name] for group in groups]) for name in groups[0].tables}
+                names = [name for name in ("rise_power", "fall_power") if any(name in group.tables for group in groups)]
+                mean = {name: pointwise_mean([group.tables[name] for group in groups if name in group.tables])
+                        for name in names}
                 found += groups + [Power(pin, None, mean)]
         return found
 
+    def static(self, before, after, crossing, span):
+        """Leakage energy in pJ of the node before an edge up to its input's 50% point, then of the node after."""
+        return (self.supply[key(dict(before))] * crossing + self.supply[key(dict(after))] * (span - crossing)) * 1e-9
+
     def input_power(self, pin):
-        """Edges of pin that switch no output; a full adder has none."""
-        found = []
-        for side in self.cell.side_states(pin):
-            if self.cell.switching(pin, side):
+        """Edges of pin that move no output, by side, each from the cell at rest; a full adder has none."""
+        groups = {}
+        for quiet in self.quiet:
+            event = quiet.event
+            if event.pin != pin:
                 continue
-            tables = {}
-            for kind, name in (("rise", "rise_power"), ("fall", "fall_power")):
-                edges = self.event(pin, side, kind)
-                tables[name] = [sum(self.event_energy(edge) for edge in edges if edge.slew == slew) / len(self.loads)
-                                for slew in range(len(self.slews))]
-            found.append(Power(pin, side, tables))
+            side = key(dict(self.cell.condition(event.before, pin)))
+            crossing = self.slews[quiet.slew] / deck.RAMP_SHARE / 2
+            energy = quiet.energy - self.static(event.before, event.after, crossing, quiet.span)
+            tables = groups.setdefault(side, {})
+            rows = tables.setdefault(f"{event.kind}_power", [[] for _ in self.slews])
+            rows[quiet.slew].append(energy)
+        order = [key(dict(side)) for side in self.cell.side_states(pin)]
+        found = []
+        for side in sorted(groups, key=order.index):
+            tables = {name: [sum(values) / len(values) for values in rows] for name, rows in groups[side].items()}
+            found.append(Power(pin, dict(side), tables))
         return found
 
     def pin_capacitance(self, pin):
-        """Charge over swing at the fastest slew; the ranges span every side state and load."""
+        """Charge over swing at the fastest slew and smallest load; the ranges span every side and load."""
         vdd = self.corner.vdd
         figures = {}
         for kind in ("rise", "fall"):
             values = {}
-            for side in self.cell.side_states(pin):
-                for edge in self.event(pin, side, kind):
+            for (name, _, edge_kind), edges in self.events.items():
+                if name != pin or edge_kind != kind:
+                    continue
+                for edge in edges:
                     if edge.slew == 0:
                         values.setdefault(edge.load, []).append(abs(edge.charge) / vdd)
-            smallest = values[0]
+            if not values:
+                raise ResultError(f"{self.cell.name}: no {kind} of {pin} was measured")
+            smallest = values[min(values)]
             every = [value for load in values.values() for value in load]
             figures[kind] = sum(smallest) / len(smallest)
             figures[f"{kind}_range"] = (min(every), max(every))
         figures["capacitance"] = (figures["rise"] + figures["fall"]) / 2
         return figures
+
+    def pulse_widths(self, pulses):
+        """The shortest working pulse on each pin at each slew, over every state it is tried from, with margin."""
+        found = {}
+        for pulse in pulses:
+            widths = found.setdefault(pulse.pin, [None] * len(self.slews))
+            width = pulse.works * PULSE_MARGIN
+            widths[pulse.slew] = width if widths[pulse.slew] is None else max(widths[pulse.slew], width)
+        for pin in self.cell.pulses:
+            if pin not in found or None in found[pin]:
+                raise ResultError(f"{self.cell.name}: the pulse on {pin} was not measured at every slew")
+        return found

@@ -74,11 +74,24 @@ def specify(library, cell, declared, source):
                 related = arc.attributes.get("related_pin")
                 if related not in declared or declared[related] != "input":
                     raise SourceError(f"{source}: {cell} has an arc from {related!r}, which is no input")
-                rise = liberty.interpolate(arc.one("cell_rise"), SPECIFY_SLEW, SPECIFY_LOAD)
-                fall = liberty.interpolate(arc.one("cell_fall"), SPECIFY_SLEW, SPECIFY_LOAD)
+                delays = {name: liberty.interpolate(arc.one(name), SPECIFY_SLEW, SPECIFY_LOAD)
+                          for name in ("cell_rise", "cell_fall") if arc.find(name)}
+                if not delays:
+                    raise SourceError(f"{source}: {cell} has an arc from {related} with no delay table")
+                # a state-holding cell's arc may move its output one way only; the other figure never applies
+                rise = delays.get("cell_rise", delays.get("cell_fall"))
+                fall = delays.get("cell_fall", rise)
                 condition = arc.attributes.get("sdf_cond")
                 prefix = f"if ({condition}) " if condition else "ifnone "
                 lines.append(f"    {prefix}({related} => {output}) = ({rise:.3f}, {fall:.3f});")
+        for port in [port for port, direction in declared.items() if direction == "input"]:
+            for check in [arc for pin in found[0].find("pin", port) for arc in pin.find("timing")]:
+                if check.attributes.get("timing_type") != "min_pulse_width":
+                    continue
+                edge = "negedge" if check.find("fall_constraint") else "posedge"
+                table = check.one("fall_constraint" if edge == "negedge" else "rise_constraint")
+                width = liberty.interpolate(table, SPECIFY_SLEW)
+                lines.append(f"    $width({edge} {port}, {width:.3f});")
     except liberty.LibertyError as error:
         raise SourceError(f"{source}: {error}") from None
     lines.append("  endspecify")

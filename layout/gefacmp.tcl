@@ -72,6 +72,36 @@ proc gefacmp::frame {} {
     rect metal1 0 [expr {$top - 0.22}] $width [expr {$top + 0.22}]
 }
 
+# Output and feedback inverters of a C-element, both gated by QN, at the
+# left side: Q's bar at x 0.255, the rails' contacts at 0.765 and QI's bar
+# at 1.275 on strips that end at 1.425. Both gates join on poly at y 2.36
+# and take QN through one contact at x 1.665, clear of QI's bar.
+proc gefacmp::inverter_pair {} {
+    rect ndiff 0.105 0.48 1.425 1.12
+    rect pdiff 0.105 2.58 1.425 3.30
+    foreach x {0.51 1.02} {
+        rect poly [expr {$x - 0.065}] 0.30 [expr {$x + 0.065}] 3.48
+    }
+    rect poly 0.445 2.21 1.815 2.51
+    cut pc 1.665 2.36
+    rect metal1 1.535 2.28 1.795 2.44
+
+    cut ndc 0.765 0.63
+    rect metal1 0.635 0 0.895 0.71
+    cut pdc 0.765 3.15
+    rect metal1 0.635 3.07 0.895 3.78
+
+    foreach x {0.255 1.275} {
+        foreach y {0.63 0.97} {
+            cut ndc $x $y
+        }
+        foreach y {2.73 3.15} {
+            cut pdc $x $y
+        }
+        rect metal1 [expr {$x - 0.08}] 0.50 [expr {$x + 0.08}] 3.28
+    }
+}
+
 # pins are numbered in the order of their calls
 proc gefacmp::pin {name x0 y0 x1 y1 class use} {
     variable pins

@@ -25,8 +25,14 @@ def leakage(subject, supply=100.0):
     return [measure.Leakage(state, supply + 1, supply) for state in boolean.states(subject.inputs)]
 
 
-def result(subject, found, supply=100.0):
-    return results.CellResult(subject, CORNER, found, leakage(subject, supply), slews=SLEWS, loads=LOADS)
+def quiet(subject, energy=2.0):
+    span = SLEWS[0] / deck.RAMP_SHARE + deck.QUIET_NS
+    return [measure.Quiet(event, 0, energy, span) for event in deck.quiet_events(subject)]
+
+
+def result(subject, found, supply=100.0, energy=2.0):
+    return results.CellResult(subject, CORNER, found, leakage(subject, supply), quiet=quiet(subject, energy),
+                              slews=SLEWS, loads=LOADS)
 
 
 def slow_in_turn(window, load):
@@ -78,10 +84,11 @@ def test_internal_energy_leaves_out_the_load_and_leakage_and_is_shared():
 
 
 def test_edges_that_switch_no_output_go_to_the_input_pin():
-    found = result(MUX, edges(MUX, energy=2.0), supply=100.0)
+    found = result(MUX, edges(MUX), supply=100.0, energy=2.0)
     groups = found.input_power("A")
     assert [group.side for group in groups] == [{"B": 0, "S": 1}, {"B": 1, "S": 1}]
-    assert groups[0].tables["rise_power"] == [pytest.approx(2.0 - 100.0 * 10.0 * 1e-9)]
+    span = SLEWS[0] / deck.RAMP_SHARE + deck.QUIET_NS
+    assert groups[0].tables["rise_power"] == [pytest.approx(2.0 - 100.0 * span * 1e-9)]
     # the select moves nothing while both data inputs agree
     assert [group.side for group in found.input_power("S")] == [{"A": 0, "B": 0}, {"A": 1, "B": 1}]
 
@@ -110,6 +117,23 @@ def test_missing_leakage_states_fail():
     with pytest.raises(results.ResultError, match="3 leakage states, not 4"):
         results.CellResult(HALF_ADDER, CORNER, edges(HALF_ADDER), leakage(HALF_ADDER)[:3],
                            slews=SLEWS, loads=LOADS)
+
+
+def test_missing_quiet_edges_fail():
+    with pytest.raises(results.ResultError, match="11 edges that move no output were measured, not 12"):
+        results.CellResult(MUX, CORNER, edges(MUX), leakage(MUX), quiet=quiet(MUX)[1:], slews=SLEWS, loads=LOADS)
+
+
+def test_leakage_is_taken_off_before_and_after_the_input_crosses():
+    # the node before the edge leaks 100 pW, the node after it 400 pW
+    supplies = {(("A", 0), ("B", 1)): 100.0, (("A", 1), ("B", 1)): 400.0}
+    states = [measure.Leakage(state, 1.0, supplies.get(tuple(state.items()), 50.0))
+              for state in boolean.states(HALF_ADDER.inputs)]
+    found = results.CellResult(HALF_ADDER, CORNER, edges(HALF_ADDER, energy=1.0), states, slews=SLEWS, loads=LOADS)
+    crossing = SLEWS[0] / 0.6 / 2
+    static = (100.0 * crossing + 400.0 * (10.0 - crossing)) * 1e-9
+    carry = [power for power in found.power("C") if power.side == {"B": 1}][0]
+    assert carry.tables["rise_power"][0][0] == pytest.approx((1.0 - static - 0.001 * 1.44) / 2)
 
 
 @pytest.mark.parametrize("tables, expected", [

@@ -35,14 +35,22 @@ def test_every_specify_delay_lies_within_its_tables():
         arcs = {}
         for pin in cell.find("pin"):
             for arc in pin.find("timing"):
+                if arc.attributes.get("timing_type") == "min_pulse_width":
+                    width = re.search(rf"\$width\((neg|pos)edge {pin.args[0]}, ([\d.]+)\);", path.read_text())
+                    rows = arc.one("fall_constraint" if width.group(1) == "neg" else "rise_constraint").values()
+                    assert min(rows[0]) <= float(width.group(2)) <= max(rows[0])
+                    continue
                 arcs[(arc.attributes.get("sdf_cond"), arc.attributes["related_pin"], pin.args[0])] = arc
         paths = [PATH.match(line) for line in path.read_text().splitlines() if "=>" in line]
         assert all(paths) and len(paths) == len(arcs)
         for found in paths:
             condition, related, output, rise, fall = found.groups()
             arc = arcs.pop((condition, related, output))
-            for name, value in (("cell_rise", rise), ("cell_fall", fall)):
-                rows = arc.one(name).values()
+            # an arc that moves its output one way only gives that figure for both
+            tables = {name: arc.one(name).values() for name in ("cell_rise", "cell_fall") if arc.find(name)}
+            rise_rows = tables.get("cell_rise", tables.get("cell_fall"))
+            fall_rows = tables.get("cell_fall", rise_rows)
+            for rows, value in ((rise_rows, rise), (fall_rows, fall)):
                 assert min(map(min, rows)) <= float(value) <= max(map(max, rows))
         assert not arcs
 
