@@ -144,8 +144,10 @@ def main(argv=None):
     found = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         jobs = {}
+        # the longest walks go first, so that the last workers are not left with them
+        longest = sorted(loaded, key=lambda cell: -len(deck.windows(cell)))
         for corner in corners:
-            for cell in loaded:
+            for cell in longest:
                 run = args.run / cell.name / corner.name
                 netlist = args.extracted / f"{cell.name}.spice"
                 jobs[pool.submit(characterise, cell, corner, netlist, run, progress)] = (cell, corner)
