@@ -311,7 +311,7 @@ def pulse_deck(cell, corner, netlist, slews=SLEWS, load=LOADS[0]):
         raise DeckError(f"{cell.name}: the port order of the extracted netlist is unknown")
     lines = header(f"pulse {cell.name} {corner.name}", corner, netlist)
     tests = []
-    for pin, level_name in cell.pulses.items():
+    for pin in cell.pulses:
         for node in cell.pulse_tests(pin):
             for slew_index in range(len(slews)):
                 tests.append((pin, slew_index, node))

@@ -134,6 +134,8 @@ def main(argv=None):
             name = pathlib.Path(source).name.removesuffix(".toml")
             loaded.append(cells.load(source, lef=args.lef / f"{name}.lef",
                                      netlist=args.extracted / f"{name}.spice"))
+        # cells go into each library by name, whatever order make lists them in
+        loaded.sort(key=lambda cell: cell.name)
     except (RunError, cells.CellError) as error:
         print(f"char: {error}", file=sys.stderr)
         return 1

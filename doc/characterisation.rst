@@ -34,7 +34,7 @@ Every input is driven by its own ideal source with a straight ramp, whose 20% to
    * - Threads
      - one for each ngspice process, ``make lib THREADS=N`` processes at once
    * - Run folder
-     - build/char/CELL/CORNER/{arcs,leakage}, with the deck, its .spiceinit and the log
+     - build/char/CELL/CORNER/{arcs,leakage,pulse,quiet}, with the deck, its .spiceinit and the log
 
 Measurement
 -----------
@@ -49,7 +49,7 @@ Measurement
    * - Transition
      - 20% to 80% of the supply
    * - Internal energy
-     - the supply's charge over the window times the supply, less the static supply leakage of the states before and after the edge, less C times VDD squared for each output that rises; where two outputs switch on one edge, each output's table holds half
+     - the supply's charge over the window times the supply, less the static supply leakage of the node before the edge up to the input's 50% point and of the node after it from there on, less C times VDD squared for each output that rises; where two outputs switch on one edge, each output's table holds half
    * - Pin capacitance
      - charge into the pin over the window divided by the supply; ``capacitance`` is taken at the fastest slew and the lightest load, the conditions under which the ``arcs`` check of signoff run takes its charge
    * - Leakage
@@ -70,15 +70,49 @@ The header follows the kit's: units of ns, pF, V, uA and pW, the 7 by 7 grid of 
    * - timing
      - one arc for each input, output and side state that sensitises it, with its ``when`` and ``sdf_cond``, and one arc without a condition that holds at each grid point the slowest side state; its sense is non_unate where the states disagree
    * - internal_power
-     - one for each input and side state, and one without a condition that holds their mean
+     - one for each input and side state, and one without a condition that holds their mean; at an input pin, one for each side in which its edges move no output
    * - leakage_power
-     - one for each input state; ``cell_leakage_power`` is their mean
+     - one for each node (input state, and the held state where the inputs leave it open); ``cell_leakage_power`` is their mean
+   * - pulse
+     - ``min_pulse_width`` of each pin that the description names, over the input slew
    * - input pin
      - ``capacitance`` is the mean of rise and fall, each taken at the fastest slew and lightest load over every side state; the ranges span every side state and load at the fastest slew
    * - output pin
      - function, ``min_capacitance`` 0.001 pF and ``max_capacitance`` 0.3 pF
 
 The Verilog view's specify block is generated from the typical Liberty (tt_1p20V_27C). Each arc becomes a path, conditional where the arc has a ``when`` and ``ifnone`` for the arc without one, and its rise and fall delays are the tables' values at an input slew of 0.0966 ns and a load of 0.0234 pF.
+
+State-holding cells
+-------------------
+
+A C-element's description adds a ``[state]`` table, the next state of one internal node in terms of the inputs and the node itself, and names that node as an output's function. ``[pulse]`` names an input whose shortest pulse the Liberty must state, with the level that the pulse goes to.
+
+.. code-block:: toml
+
+   inputs = ["A", "B", "RESET_B"]
+   outputs = ["Q"]
+   settle_ns = 8
+
+   [state]
+   IQ = "RESET_B & ((A & B) | (IQ & (A | B)))"
+
+   [function]
+   Q = "IQ"
+
+   [pulse]
+   RESET_B = "low"
+
+A node of such a cell is its input vector together with the state that the inputs leave, and only the nodes that can be reached from all inputs low are characterised: 10 for gefacmp_c2r_1 and 5 for gefacmp_c2p_1. The nodes and their input edges do not form an Eulerian graph (the node with A, B and RESET_B high is entered five ways and left three), so the walk takes every edge from the node it stands on while one is left, and otherwise takes the shortest way through edges already measured to the nearest node that still has one. gefacmp_c2r_1 walks 43 edges, 13 of them repeats, and gefacmp_c2p_1 walks 14 with 4 repeats. A repeated edge is checked for its levels and crossings like any other, and only its first run enters the tables.
+
+The side of an arc is the other inputs, and also the state where those inputs leave it open. A rising on gefacmp_c2r_1 moves Q only from Q low, so the arc's ``when`` is ``B&RESET_B&!Q``, while RESET_B with A and B high moves Q both ways and needs no state in its ``when``. Each such arc holds only the tables of the edges it allows, a rise or a fall or both, and the arc without a condition holds the slowest of them at each grid point. The Liberty gives the state as a ``statetable`` with one row for each input vector (L, H or N for a hold) and an internal pin of the node's name, as the kit's clock gates do. The specify path of an arc that moves Q one way only repeats its one delay for the other edge, which never occurs under its condition.
+
+Leakage is given for every node. A node whose inputs set the state is solved at its operating point. A held node is reached by a DC sweep of one input from a node whose inputs set the state (A held high while B is swept from high to low leaves Q high), since each point of a sweep starts from the last.
+
+The shortest reset pulse is found by bisection in one ngspice run for each cell and corner, ten steps from zero to the ramp plus 2 ns, at each of the seven slews and from each held node in which a pulse leaves a change (RESET_B with Q high and A unlike B). The pulse is two straight ramps of the index slew whose 50% points lie the pulse width apart, from two sources in series, so that a pulse shorter than its ramps is still a pulse. It counts as working when Q ends on the far side of half the supply 2 ns after the return ramp. The ``min_pulse_width`` table states 1.1 times the shortest working pulse over the held nodes, so that a pulse 30% shorter lies below the shortest that works. Q carries 1 fF, because the hold stacks of both C-elements read an inverter of their own, so that the pulse and the hold do not depend on the load on Q. The Verilog view gives the typical table's value at 0.0966 ns as ``$width``.
+
+Recovery and removal of RESET_B are not written. No clock samples it, and its release is an arc of its own (RESET_B rising to Q rising with A and B high), which the Liberty holds.
+
+Edges that move no output (an input that changes while the state holds) are not taken from the walk. The charge of a node that the edge leaves floating, such as the stack below RESET_B while the reset is held, depends on what came before it, and the walk's history gave up to six times the energy that the same edge draws from a cell at rest. These edges are simulated again one by one, each from the operating point of its node, or one edge after a set node where the state is held, with 2 ns after the ramp, and their leakage is taken off as for the arcs.
 
 Accuracy
 --------
@@ -122,4 +156,6 @@ Run time
 
 Loads were first simulated as seven copies of the cell side by side. Every copy then follows the union of all copies' time points, and a walk of the mirror adder at ss_1p08V_m40C took 110 to 116 s with six corners running at once on 8 cores. With the loads in turn on a single copy it takes 86 s on one otherwise idle core. In CI on a clean clone held to 2 cores, the six corners took 77 to 92 s each and the whole ``lib`` step 249 s. A deck for each related pin, with settling windows between side states, would have cost about 140 s a corner, estimated from runs at three slews. The ``lib`` step prints each slew as it finishes and each cell and corner's wall time.
 
-The step's budget is 12 minutes on 2 cores for nine cells at six corners. The mirror adder is the largest single-rail cell, but scaled by transistors and input edges the nine cells of the first release would take about 20 minutes, so the budget is not yet met. Accuracy was not traded for it, because the error at the chosen settings is already about half of what the ``arcs`` check allows on transitions.
+With the two C-elements, CI on a clean clone of the change that added them, held to 2 cores, took 488 s for the ``lib`` step: each corner took 76 to 83 s for the mirror adder, 68 to 76 s for gefacmp_c2r_1 (of which about 15 s is the pulse search) and 12 to 13 s for gefacmp_c2p_1.
+
+The step's budget is 12 minutes on 2 cores for nine cells at six corners. The mirror adder is the largest single-rail cell, but scaled by transistors and input edges the nine cells of the first release would take about 20 minutes, so the budget is not yet met; three cells already take two thirds of it. Accuracy was not traded for it, because the error at the chosen settings is already about half of what the ``arcs`` check allows on transitions.

@@ -17,11 +17,11 @@ Findings
    * - DR-1
      - CI of bit 0 returns to a spacer while A0 and B0 are valid and go is high, so both rails of the carry set.
      - Each output rail's gefacmp_c2p_1 is enabled by go and not the other rail's Q. The dual-rail bench returns spacers one bit at a time in several orders and counts invalid words in both phases.
-     - Not built yet: ``release:block:gefacmp_dr_add4``, ``release:bench:dualrail4``, ``gefacmp:spec:dualrail_invalid``.
+     - gefacmp_c2p_1, whose A input takes go and not the other rail's Q, is drawn and passes every cell check of signoff run at six corners. The block and its bench are not built yet: ``release:block:gefacmp_dr_add4``, ``release:bench:dualrail4``, ``gefacmp:spec:dualrail_invalid``.
    * - DR-2
      - The block named core cells that had no views, so it could never route.
      - The first block uses kit OR gates, gefacmp_c2r_1 trees and a bank of mirror and 12T adders. Each core cell joins the block when it is drawn.
-     - Not built yet: ``release:block:gefacmp_dr_add4``, ``gefacmp:routed``.
+     - gefacmp_c2r_1 and gefacmp_c2p_1 are drawn and pass every cell check of signoff run, so three of the five central cells now exist. The block is not built yet: ``release:block:gefacmp_dr_add4``, ``gefacmp:routed``.
    * - DR-3
      - Chains, buffers and loads shared one supply, and the CPL rails overlapped.
      - The middle cell of each chain has its own supply source, each chain its own buffers, each CPL rail its own ideal source and inverter pair.
@@ -49,7 +49,7 @@ Findings
    * - DR-9
      - About 1,200 characterisation decks did not fit the budget.
      - One ngspice process per cell, corner and related pin, looping over slews; ``max_capacitance`` bounds pass outputs.
-     - char/ runs one ngspice process for each cell and corner, a walk through every input edge once with the slews and loads in turn, which took fewer core seconds than a process for each related pin (doc/characterisation.rst). CI prints each cell and corner's wall time. On 2 cores the mirror adder's six corners take about 4.5 minutes of the step's 12, so nine cells are projected to overrun the budget (doc/characterisation.rst, Run time). Pass outputs and their ``max_capacitance`` are not built yet: ``release:cell:gefacmp_fa_pt12_1``.
+     - char/ runs one ngspice process for each cell and corner, a walk through every input edge once with the slews and loads in turn, which took fewer core seconds than a process for each related pin (doc/characterisation.rst). CI prints each cell and corner's wall time. On 2 cores the ``lib`` step took 488 s for the mirror adder and the two C-elements at six corners, of the step's 12 minutes, so nine cells are projected to overrun the budget (doc/characterisation.rst, Run time). Pass outputs and their ``max_capacitance`` are not built yet: ``release:cell:gefacmp_fa_pt12_1``.
    * - DR-10
      - The matched-delay margin ignored wire load and could be removed by buffer removal.
      - The margin is at least 15% of the matched delay with routed wire load; delay cells are dont_touch; OpenSTA checks go against the CPL outputs.
@@ -65,7 +65,7 @@ Findings
    * - DR-13
      - A fault without a build step was judged on the clean GDS; a floating cut piece stopped ngspice.
      - Each fault entry has ``build = "make CELL=NAME layout"``; the cut piece of H' keeps a diffusion connection.
-     - ``make CELL=NAME layout`` draws one cell. The faults are not built yet: ``release:fault:c2p_swapped_inputs``, ``release:fault:pt12_hbar_cut``, ``release:fault:pt12_restorer_short``.
+     - c2p_swapped_inputs is two ``[[fault]]`` entries, c2p_swapped_inputs_lvs and c2p_swapped_inputs_logic, each applying tests/faults/c2p_swapped_inputs.patch (A and B traded in the layout script only) with ``build = "make CELL=gefacmp_c2p_1 layout"``. The ``faults`` check of signoff run finds the first caught by lvs (the devices of A and B wired differently) and the second by logic (3 of 13 steps differ at tt_1p20V_m40C). The 12T faults are not built yet: ``release:fault:pt12_hbar_cut``, ``release:fault:pt12_restorer_short``.
    * - DR-14
      - Power of a pass cell read at its own supply pin misses the current from its input drivers.
      - The middle cell's power is the sum of V times I over all its ports, the kit chain's included.
@@ -81,7 +81,7 @@ Findings
    * - DR-17
      - The budget took a cell's drawn checks from a throwaway inverter and had no line for pin access.
      - The budget is redone from the first cell's measured CI with a line for pin access, which is made cheaper without dropping an offset or orientation.
-     - CI prints each step's wall time. On a clean clone on 2 cores, ``make pins`` took 52 s for the one cell, so nine cells are projected to overrun its 4 minutes; pin access is not yet made cheaper.
+     - CI prints each step's wall time. On a clean clone on 2 cores, ``make pins`` took 52 s for the mirror adder alone and 58 s once the two C-elements joined it in the same OpenROAD run, with all 336 pins accessed at seven offsets in four orientations. Pin access is not yet made cheaper; the CPL adder's change is to do so.
    * - DR-18
      - The resizer may swap or buffer gefacmp cells, so the routed block is not the circuit that the benches simulate, and the 12T bank's restorer current reaches the block's supply.
      - Every gefacmp instance is dont_touch, ``make block`` fails when instances or masters differ from the structural Verilog, and the waiting current is read on the dual-rail part's supply.

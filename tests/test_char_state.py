@@ -109,6 +109,8 @@ PULSES = [("RESET_B", 0, "n1"), ("RESET_B", 0, "n2")]
     ("pulse 0 1e-11\npulse 1 1e-11 2e-11\n", "has one bound"),
     ("pulse 0 1e-11 x\npulse 1 1e-11 2e-11\n", "is 'x', not a number"),
     ("pulse 0 3e-11 2e-11\npulse 1 1e-11 2e-11\n", "has bounds"),
+    ("pulse 0 2e-11 2e-11\npulse 1 1e-11 2e-11\n", "has bounds"),
+    ("pulse 0 -1e-12 2e-11\npulse 1 1e-11 2e-11\n", "has bounds"),
     ("pulse 0 1e-11 2e-11\n", "1 of 2 pulse searches are missing"),
     ("pulse 0 1e-11 2e-11\npulse 0 1e-11 2e-11\npulse 1 1e-11 2e-11\n", "given twice"),
     ("pulse 0 1e-11 2e-11\npulse 2 1e-11 2e-11\npulse 1 1e-11 2e-11\n", "never asked for"),
