@@ -156,6 +156,6 @@ Run time
 
 Loads were first simulated as seven copies of the cell side by side. Every copy then follows the union of all copies' time points, and a walk of the mirror adder at ss_1p08V_m40C took 110 to 116 s with six corners running at once on 8 cores. With the loads in turn on a single copy it takes 86 s on one otherwise idle core. In CI on a clean clone held to 2 cores, the six corners took 77 to 92 s each and the whole ``lib`` step 249 s. A deck for each related pin, with settling windows between side states, would have cost about 140 s a corner, estimated from runs at three slews. The ``lib`` step prints each slew as it finishes and each cell and corner's wall time.
 
-With the two C-elements, CI on a clean clone of the change that added them, held to 2 cores, took 488 s for the ``lib`` step: each corner took 76 to 83 s for the mirror adder, 68 to 76 s for gefacmp_c2r_1 (of which about 15 s is the pulse search) and 12 to 13 s for gefacmp_c2p_1.
+With the two C-elements, CI on a clean clone of the change that added them, held to 2 cores, took 488 s for the ``lib`` step (532 s in the run after it): each corner took 76 to 83 s for the mirror adder, 68 to 76 s for gefacmp_c2r_1 (of which about 15 s is the pulse search) and 12 to 13 s for gefacmp_c2p_1.
 
 The step's budget is 12 minutes on 2 cores for nine cells at six corners. The mirror adder is the largest single-rail cell, but scaled by transistors and input edges the nine cells of the first release would take about 20 minutes, so the budget is not yet met; three cells already take two thirds of it. Accuracy was not traded for it, because the error at the chosen settings is already about half of what the ``arcs`` check allows on transitions.
