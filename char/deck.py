@@ -300,6 +300,24 @@ def leakage_deck(cell, corner, netlist):
     return "\n".join(lines) + "\n", [dict(node) for node in nodes]
 
 
+def input_sources(cell, node, vdd, pin, at, ramp, target=None):
+    """PWL points in ns of each input: from a set state, one edge at 0.1 ns into node where it is held,
+    then pin's ramp from at to target (by default the other rail)."""
+    origin, prepare = preparation(cell, node)
+    values = dict(origin)
+    found = {}
+    for name in cell.inputs:
+        level = values[name] * vdd
+        points = [(0, level)]
+        if name == prepare:
+            points += [(0.1, level), (0.12, vdd - level)]
+            level = vdd - level
+        if name == pin:
+            points += [(at, level), (at + ramp, vdd - level if target is None else target)]
+        found[name] = " ".join(f"{time:.6g}n {value:.6g}" for time, value in points)
+    return found
+
+
 # a held state is set up this long before a pulse, and judged this long after it
 PULSE_SETTLE_NS = 2.0
 PULSE_STEPS = 10
@@ -337,23 +355,14 @@ def pulse_deck(cell, corner, netlist, slews=SLEWS, load=LOADS[0]):
 def pulse_search(cell, corner, number, pin, slew, node):
     vdd = corner.vdd
     level = 1 if cell.pulses[pin] == "high" else 0
-    origin, edge_pin = preparation(cell, node)
     expected = dict(cell.step(cell.step(node, pin), pin))
     ramp = slew / RAMP_SHARE * 1e-9
     first = (0.1 + PULSE_SETTLE_NS) * 1e-9
     settle = PULSE_SETTLE_NS * 1e-9
 
     lines = []
-    values = dict(origin)
-    for name in cell.inputs:
-        start = values[name] * vdd
-        points = [(0, start)]
-        if name == edge_pin:
-            start = (1 - values[name]) * vdd
-            points += [(0.1e-9, points[0][1]), (0.12e-9, start)]
-        if name == pin:
-            points += [(first, start), (first + ramp, level * vdd)]
-        lines.append(f"alter @v{name.lower()}[pwl] = [ {' '.join(f'{t:.6g} {v:.6g}' for t, v in points)} ]")
+    for name, text in input_sources(cell, node, vdd, pin, first * 1e9, ramp * 1e9, level * vdd).items():
+        lines.append(f"alter @v{name.lower()}[pwl] = [ {text} ]")
         lines.append(f"alter @v{name.lower()}_back[pwl] = [ 0 0 1 0 ]")
 
     checks = []
@@ -424,21 +433,11 @@ def input_energy_deck(cell, corner, netlist, slews=SLEWS, load=LOADS[0]):
     edge_at = 0.1 + PULSE_SETTLE_NS
     tests = []
     for event in quiet_events(cell):
-        origin, prepare = preparation(cell, event.before)
         for slew_index, slew in enumerate(slews):
             number = len(tests)
             tests.append((event, slew_index))
             ramp = slew / RAMP_SHARE
-            values = dict(origin)
-            for name in cell.inputs:
-                level = values[name] * vdd
-                points = [(0, level)]
-                if name == prepare:
-                    points += [(0.1, level), (0.12, vdd - level)]
-                    level = vdd - level
-                if name == event.pin:
-                    points += [(edge_at, level), (edge_at + ramp, vdd - level)]
-                text = " ".join(f"{time:.6g}n {value:.6g}" for time, value in points)
+            for name, text in input_sources(cell, event.before, vdd, event.pin, edge_at, ramp).items():
                 lines.append(f"alter @v{name.lower()}[pwl] = [ {text} ]")
             stop = edge_at + ramp + QUIET_NS
             tmax = max(ramp / 20, 0.005)

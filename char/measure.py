@@ -177,7 +177,8 @@ def read_pulses(text, tests, source="ngspice output"):
     return [found[index] for index in range(len(tests))]
 
 
-def read_leakage(text, cell, corner, states, source="ngspice output"):
+def read_values(text, source):
+    """Every NAME = VALUE line of a run's output; any trouble line fails."""
     values = {}
     for line_number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
@@ -187,6 +188,11 @@ def read_leakage(text, cell, corner, states, source="ngspice output"):
         match = LINE.match(line)
         if match:
             values[match.group(1)] = number(match.group(1), match.group(2), where)
+    return values
+
+
+def read_leakage(text, cell, corner, states, source="ngspice output"):
+    values = read_values(text, source)
     found = []
     for index, state in enumerate(states):
         power = take(values, f"leak_{index}", source)
@@ -212,15 +218,7 @@ class Quiet:
 
 
 def read_quiet(text, tests, vdd, slews=deck.SLEWS, source="ngspice output"):
-    values = {}
-    for line_number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        where = f"{source}, line {line_number}"
-        if TROUBLE.search(line):
-            raise MeasureError(f"{where}: {line}")
-        match = LINE.match(line)
-        if match and match.group(1).startswith("quiet_"):
-            values[match.group(1)] = number(match.group(1), match.group(2), where)
+    values = read_values(text, source)
     found = []
     for index, (event, slew) in enumerate(tests):
         energy = -take(values, f"quiet_{index}", source) * vdd * 1e12
