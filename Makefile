@@ -72,6 +72,7 @@ views:
 	mkdir -p lef lib verilog
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/lib/*.lib lib/
+	cp $(BUILD)/lib/gefacmp_levels.rst doc/
 	cp $(BUILD)/verilog/*.v verilog/
 
 signoff:

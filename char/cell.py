@@ -8,7 +8,7 @@ import tomllib
 
 from char import boolean
 
-KEYS = {"inputs", "outputs", "function", "settle_ns", "state", "pulse"}
+KEYS = {"inputs", "outputs", "function", "settle_ns", "state", "pulse", "pass_outputs"}
 SUPPLIES = ("VDD", "VSS")
 LEVELS = {"low": 0, "high": 1}
 
@@ -48,6 +48,7 @@ class Cell:
     settle_ns: float
     state: dict = dataclasses.field(default_factory=dict)     # node -> next state expression
     pulses: dict = dataclasses.field(default_factory=dict)    # input -> level of its shortest pulse
+    pass_outputs: list = dataclasses.field(default_factory=list)   # driven through pass devices
     area: float = 0.0
     ports: list = dataclasses.field(default_factory=list)
     trees: dict = dataclasses.field(default_factory=dict, repr=False)
@@ -240,11 +241,15 @@ def load(path, lef=None, netlist=None):
     for pin, level in pulses.items():
         if pin not in inputs or level not in LEVELS:
             raise CellError(f"{path}: pulse {pin} = {level!r}; give an input and low or high")
+    passing = list(data.get("pass_outputs", []))
+    stray = set(passing) - set(outputs)
+    if stray:
+        raise CellError(f"{path}: pass_outputs names {', '.join(sorted(stray))}, which is no output")
 
     settle = float(data.get("settle_ns", 8.0))
     if settle <= 0:
         raise CellError(f"{path}: settle_ns must be positive")
-    cell = Cell(name, inputs, outputs, functions, settle, state, pulses)
+    cell = Cell(name, inputs, outputs, functions, settle, state, pulses, passing)
     for node in state:
         cell.holder(node)
 

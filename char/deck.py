@@ -296,6 +296,9 @@ def leakage_deck(cell, corner, netlist):
         for output in cell.outputs:
             lines.append(f"let level_{number}_{output.lower()} = v({output.lower()}){index}")
             lines.append(f"print level_{number}_{output.lower()}")
+        for pin in cell.inputs:
+            lines.append(f"let pin_{number}_{pin.lower()} = i(v{pin.lower()}){index}")
+            lines.append(f"print pin_{number}_{pin.lower()}")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", [dict(node) for node in nodes]
 

@@ -11,7 +11,7 @@ import time
 import tomllib
 
 from char import cell as cells
-from char import deck, liberty, measure, results
+from char import deck, liberty, measure, report, results
 
 COMMAND = "make lib (python3 -m char.lib)"
 
@@ -87,15 +87,26 @@ def run_deck(folder, text, label, progress, slews=None):
 
 def characterise(cell, corner, netlist, run, progress):
     label = f"{cell.name} {corner.name}"
-    text, plan = deck.arc_deck(cell, corner, netlist)
-    output, seconds = run_deck(run / "arcs", text, label, progress, slews=len(deck.SLEWS))
-    points = measure.read_points(output, deck.SLEWS, deck.LOADS, source=str(run / "arcs" / "ngspice.log"))
-    edges = measure.edges(cell, corner, plan, points, source=label)
-
     text, states = deck.leakage_deck(cell, corner, netlist)
-    output, more = run_deck(run / "leakage", text, label, progress)
-    seconds += more
+    output, seconds = run_deck(run / "leakage", text, label, progress)
     leakage = measure.read_leakage(output, cell, corner, states, source=str(run / "leakage" / "ngspice.log"))
+
+    # a window has settled when each output is back at its level at rest
+    text, plan = deck.arc_deck(cell, corner, netlist)
+    output, more = run_deck(run / "arcs", text, label, progress, slews=len(deck.SLEWS))
+    seconds += more
+    passing = bool(cell.pass_outputs)
+    points = measure.read_points(output, deck.SLEWS, deck.LOADS, source=str(run / "arcs" / "ngspice.log"),
+                                 missed=passing)
+    settled = dict(state.settled() for state in leakage)
+    loads = deck.LOADS
+    if passing:
+        edges, kept, reason = measure.pass_edges(cell, corner, plan, points, source=label, settled=settled)
+        loads = deck.LOADS[:kept]
+        if reason:
+            progress.say(f"char {label}: the load index ends at {loads[-1]:g} pF; at the next, {reason}")
+    else:
+        edges = measure.edges(cell, corner, plan, points, source=label, settled=settled)
 
     pulses = []
     if cell.pulses:
@@ -111,7 +122,7 @@ def characterise(cell, corner, netlist, run, progress):
         seconds += more
         quiet = measure.read_quiet(output, tests, corner.vdd, source=str(run / "quiet" / "ngspice.log"))
     progress.finished(f"{label} in {seconds:.0f} s")
-    return results.CellResult(cell, corner, edges, leakage, pulses, quiet)
+    return results.CellResult(cell, corner, edges, leakage, pulses, quiet, loads=loads)
 
 
 def main(argv=None):
@@ -171,6 +182,9 @@ def main(argv=None):
         text = liberty.render(name, corner, [found[(cell.name, corner.name)] for cell in loaded], COMMAND)
         (args.out / f"{name}.lib").write_text(text)
         print(f"lib {name}")
+    ordered = [found[(cell.name, corner.name)] for cell in loaded for corner in corners]
+    (args.out / f"{args.library}_levels.rst").write_text(report.render(ordered, COMMAND))
+    print(f"lib {args.library}_levels.rst")
     print(f"char: {len(found)} cell corners in {time.monotonic() - started:.0f} s on {args.jobs} workers")
     return 0
 

@@ -13,12 +13,12 @@ def numbers(values):
     return ", ".join(f"{value:.6g}" for value in values)
 
 
-def table(name, template, rows, indent):
+def table(name, template, rows, indent, loads=deck.LOADS):
     pad = " " * indent
     lines = [f"{pad}{name} ({template}) {{",
              f"{pad}  index_1 (\"{numbers(deck.SLEWS)}\");"]
     if template.startswith(("TIMING", "POWER")):
-        lines.append(f"{pad}  index_2 (\"{numbers(deck.LOADS)}\");")
+        lines.append(f"{pad}  index_2 (\"{numbers(loads)}\");")
         body = [f"{pad}    \"{numbers(row)}\"" for row in rows]
     else:
         body = [f"{pad}    \"{numbers(rows)}\""]
@@ -129,7 +129,7 @@ def cell_group(result):
                   "      direction : output;",
                   f"      function : \"{cell.functions[output]}\";",
                   f"      min_capacitance : {deck.LOADS[0]:g};",
-                  f"      max_capacitance : {deck.LOADS[-1]:g};"]
+                  f"      max_capacitance : {result.loads[-1]:g};"]
         for arc in result.timing(output):
             lines += ["      timing () {",
                       f"        related_pin : \"{arc.pin}\";"]
@@ -141,7 +141,7 @@ def cell_group(result):
                 lines.append(f"        when : \"{boolean.when(arc.side)}\";")
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 if name in arc.tables:
-                    lines += table(name, "TIMING_DELAY_7x7", arc.tables[name], 8)
+                    lines += table(name, "TIMING_DELAY_7x7", arc.tables[name], 8, result.loads)
             lines.append("      }")
         for power in result.power(output):
             lines += ["      internal_power () {",
@@ -150,7 +150,7 @@ def cell_group(result):
                 lines.append(f"        when : \"{boolean.when(power.side)}\";")
             for name in ("rise_power", "fall_power"):
                 if name in power.tables:
-                    lines += table(name, "POWER_7x7", power.tables[name], 8)
+                    lines += table(name, "POWER_7x7", power.tables[name], 8, result.loads)
             lines.append("      }")
         lines.append("    }")
 

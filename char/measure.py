@@ -9,9 +9,16 @@ from char import boolean, deck
 LINE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 MARK = re.compile(r"^point (\d+) (\d+) (begins|done)$")
 TROUBLE = re.compile(r"\bfailed\b|^error|\berror:|^fatal|singular matrix|timestep too small|\baborted\b", re.I)
+# a crossing that a measure never finds, which ends the load index of a pass output
+MISSED = re.compile(r"^error: measure\s+(t\d+_\d+_\w+)\s+when\(WHEN\) : out of interval$", re.I)
 
-# an output counts as settled within this share of the supply of its rail
+# an output counts as settled within this share of the supply of the level
+# that it holds in its state at rest
 SETTLED = 0.02
+
+# a settled level further than this share of the supply from its rail is a
+# lost swing, as in signoff's logic check
+SWING = 0.10
 
 
 class MeasureError(Exception):
@@ -28,12 +35,17 @@ def number(name, value, where):
     return found
 
 
-def read_points(text, slews, loads, source="ngspice output"):
-    """Measures of each slew and load index, from the arc deck's output."""
+def read_points(text, slews, loads, source="ngspice output", missed=False):
+    """Measures of each slew and load index, from the arc deck's output. With missed, a crossing that is
+    never found marks its point as missed instead of failing the run."""
     points, current, opened = {}, None, None
     for line_number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
         where = f"{source}, line {line_number}"
+        found = MISSED.match(line)
+        if missed and found and current is not None:
+            current.setdefault(MISSING, f"{found.group(1)} is never reached")
+            continue
         if TROUBLE.search(line):
             raise MeasureError(f"{where}: {line}")
         mark = MARK.match(line)
@@ -62,6 +74,9 @@ def read_points(text, slews, loads, source="ngspice output"):
     return points
 
 
+MISSING = "missed"
+
+
 def take(values, name, where):
     if name not in values:
         raise MeasureError(f"{where}: no measure {name}")
@@ -81,49 +96,80 @@ class Edge:
     span: float          # ns over which energy and charge are taken
 
 
-def edges(cell, corner, plan, points, slews=deck.SLEWS, loads=deck.LOADS, source="deck"):
+def edges(cell, corner, plan, points, slews=deck.SLEWS, loads=deck.LOADS, source="deck", settled=None):
+    """Edges of every window; settled holds each state's output levels at rest, by default the rails."""
     found = []
-    vdd = corner.vdd
     for (slew_index, load_index), values in sorted(points.items()):
-        slew = slews[slew_index]
-        width = deck.window_ns(cell, slew)
-        ramp = slew / deck.RAMP_SHARE
-        where = f"{source}, slew {slew} ns, load {loads[load_index]} pF"
-        for window in plan:
-            tag = f"{window.index}"
-            levels = {output: take(values, f"v_{tag}_{output.lower()}", where) for output in cell.outputs}
-            check_levels(cell, window, levels, vdd, f"{where}, window {window.index}")
-            if window.kind == "settle":
-                continue
-            start = window.index * width
-            delay, transition = {}, {}
-            for output, edge in window.switching:
-                times = {share: take(values, f"t{share}_{tag}_{output.lower()}", where) * 1e9
-                         for share in (20, 50, 80)}
-                order = [times[20], times[50], times[80]]
-                if edge == "fall":
-                    order.reverse()
-                if order != sorted(order):
-                    raise MeasureError(f"{where}: {output} crosses 20%, 50% and 80% out of order in window "
-                                       f"{window.index}")
-                if order[-1] > start + width:
-                    raise MeasureError(f"{where}: {output} crosses after window {window.index} ends")
-                delay[output] = times[50] - (start + ramp / 2)
-                transition[output] = abs(times[80] - times[20])
-            energy = -take(values, f"e_{tag}", where) * vdd * 1e12
-            charge = -take(values, f"q_{tag}", where) * 1e12
-            found.append(Edge(window, slew_index, load_index, delay, transition, energy, charge,
-                              width - deck.END_NS))
+        found += point_edges(cell, corner, plan, values, slew_index, load_index, slews, loads, source, settled)
     return found
 
 
-def check_levels(cell, window, levels, vdd, where):
+def pass_edges(cell, corner, plan, points, slews=deck.SLEWS, loads=deck.LOADS, source="deck", settled=None):
+    """Edges up to the largest load at which every window of every slew crosses 80% and settles; that load
+    is the outputs' max_capacitance. Returns the edges and the number of loads kept."""
+    kept, reason = len(loads), None
+    found = {}
+    for (slew_index, load_index), values in sorted(points.items()):
+        if load_index >= kept:
+            continue
+        try:
+            if MISSING in values:
+                raise MeasureError(values[MISSING])
+            found[(slew_index, load_index)] = point_edges(cell, corner, plan, values, slew_index, load_index,
+                                                          slews, loads, source, settled)
+        except MeasureError as error:
+            kept, reason = load_index, f"slew {slews[slew_index]} ns, load {loads[load_index]} pF: {error}"
+    if kept == 0:
+        raise MeasureError(f"{source}: even the smallest load fails: {reason}")
+    edges = [edge for (_, load_index), point in sorted(found.items()) if load_index < kept for edge in point]
+    return edges, kept, reason
+
+
+def point_edges(cell, corner, plan, values, slew_index, load_index, slews, loads, source, settled):
+    found = []
+    vdd = corner.vdd
+    slew = slews[slew_index]
+    width = deck.window_ns(cell, slew)
+    ramp = slew / deck.RAMP_SHARE
+    where = f"{source}, slew {slew} ns, load {loads[load_index]} pF"
+    for window in plan:
+        tag = f"{window.index}"
+        levels = {output: take(values, f"v_{tag}_{output.lower()}", where) for output in cell.outputs}
+        check_levels(cell, window, levels, vdd, f"{where}, window {window.index}", settled)
+        if window.kind == "settle":
+            continue
+        start = window.index * width
+        delay, transition = {}, {}
+        for output, edge in window.switching:
+            times = {share: take(values, f"t{share}_{tag}_{output.lower()}", where) * 1e9
+                     for share in (20, 50, 80)}
+            order = [times[20], times[50], times[80]]
+            if edge == "fall":
+                order.reverse()
+            if order != sorted(order):
+                raise MeasureError(f"{where}: {output} crosses 20%, 50% and 80% out of order in window "
+                                   f"{window.index}")
+            if order[-1] > start + width:
+                raise MeasureError(f"{where}: {output} crosses after window {window.index} ends")
+            delay[output] = times[50] - (start + ramp / 2)
+            transition[output] = abs(times[80] - times[20])
+        energy = -take(values, f"e_{tag}", where) * vdd * 1e12
+        charge = -take(values, f"q_{tag}", where) * 1e12
+        found.append(Edge(window, slew_index, load_index, delay, transition, energy, charge,
+                          width - deck.END_NS))
+    return found
+
+
+def check_levels(cell, window, levels, vdd, where, settled=None):
     state = window.state
     for output, level in levels.items():
-        expected = vdd if cell.value(output, state) else 0.0
+        if settled is None:
+            expected = vdd if cell.value(output, state) else 0.0
+        else:
+            expected = settled[tuple(sorted(state.items()))][output]
         if abs(level - expected) > SETTLED * vdd:
             raise MeasureError(f"{where}: {output} is at {level:.4g} V, not within {SETTLED:.0%} of "
-                               f"{expected:g} V at the end of the window; raise settle_ns")
+                               f"{expected:.4g} V at the end of the window; raise settle_ns")
 
 
 @dataclasses.dataclass
@@ -131,6 +177,11 @@ class Leakage:
     state: dict
     power: float         # pW from every source, input drivers included
     supply: float        # pW from the supply alone
+    levels: dict = None  # output -> V at rest
+    inputs: dict = None  # input -> A that its driver sends into the pin at rest
+
+    def settled(self):
+        return tuple(sorted(self.state.items())), self.levels
 
 
 PULSE = re.compile(r"^pulse (\d+) (\S+)(?: (\S+))?$")
@@ -200,12 +251,17 @@ def read_leakage(text, cell, corner, states, source="ngspice output"):
         if power <= 0 or supply <= 0:
             raise MeasureError(f"{source}: leakage in {boolean.when(state)} is {power:g} W, "
                                f"{supply:g} W from the supply")
+        levels = {}
         for output in cell.outputs:
             level = take(values, f"level_{index}_{output.lower()}", source)
             expected = corner.vdd if cell.value(output, state) else 0.0
-            if abs(level - expected) > SETTLED * corner.vdd:
-                raise MeasureError(f"{source}: {output} is at {level:.4g} V in {boolean.when(state)}")
-        found.append(Leakage(state, power * 1e12, supply * 1e12))
+            if abs(level - expected) > SWING * corner.vdd:
+                raise MeasureError(f"{source}: {output} settles at {level / corner.vdd:.1%} of VDD in "
+                                   f"{boolean.when(state)}, more than {SWING:.0%} from its rail: the cell "
+                                   f"loses swing, and char writes no Liberty for a reduced swing")
+            levels[output] = level
+        inputs = {pin: -take(values, f"pin_{index}_{pin.lower()}", source) for pin in cell.inputs}
+        found.append(Leakage(state, power * 1e12, supply * 1e12, levels, inputs))
     return found
 
 

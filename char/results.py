@@ -68,6 +68,7 @@ class CellResult:
             raise ResultError(f"{cell.name}: {len(leakage)} leakage states, not {len(nodes)}")
         self.leakage_mean = sum(state.power for state in leakage) / len(leakage)
         self.supply = {key(state.state): state.supply for state in leakage}
+        self.steady = {key(state.state): state.inputs or {} for state in leakage}
         self.events = {}
         for edge in edges:
             window = edge.window
@@ -138,14 +139,15 @@ class CellResult:
         return edge.energy - self.static(window.before, window.after, crossing, edge.span)
 
     def internal(self, edges):
-        """Energy of each event less the load's CV2 where an output rises, shared by the outputs that switch."""
+        """Energy of each event less the load's CV2 where an output rises, shared by the outputs that switch.
+        A pass output's load is charged by an input's driver, not the supply, so its CV2 stays in."""
         rows = [[None] * len(self.loads) for _ in self.slews]
         vdd = self.corner.vdd
         for edge in edges:
             switching = dict(edge.window.switching)
             energy = self.event_energy(edge)
             for name, direction in switching.items():
-                if direction == "rise":
+                if direction == "rise" and name not in self.cell.pass_outputs:
                     energy -= self.loads[edge.load] * vdd * vdd
             rows[edge.slew][edge.load] = energy / len(switching)
         return rows
@@ -188,8 +190,18 @@ class CellResult:
             found.append(Power(pin, dict(side), tables))
         return found
 
+    def steady_charge(self, edge, pin):
+        """Charge in pC that pin's driver sends at rest over an edge's span: the current of the node before
+        the edge up to its 50% point, then of the node after it; restorers against a pass device draw it."""
+        window = edge.window
+        crossing = self.slews[edge.slew] / deck.RAMP_SHARE / 2
+        before = self.steady[key(dict(window.before))].get(pin, 0.0)
+        after = self.steady[key(dict(window.after))].get(pin, 0.0)
+        return (before * crossing + after * (edge.span - crossing)) * 1e3
+
     def pin_capacitance(self, pin):
-        """Charge over swing at the fastest slew and smallest load; the ranges span every side and load."""
+        """Charge over swing at the fastest slew and smallest load, less the steady input current; the
+        ranges span every side and load."""
         vdd = self.corner.vdd
         figures = {}
         for kind in ("rise", "fall"):
@@ -199,7 +211,8 @@ class CellResult:
                     continue
                 for edge in edges:
                     if edge.slew == 0:
-                        values.setdefault(edge.load, []).append(abs(edge.charge) / vdd)
+                        charge = edge.charge - self.steady_charge(edge, pin)
+                        values.setdefault(edge.load, []).append(abs(charge) / vdd)
             if not values:
                 raise ResultError(f"{self.cell.name}: no {kind} of {pin} was measured")
             smallest = values[min(values)]

@@ -49,13 +49,13 @@ Measurement
    * - Transition
      - 20% to 80% of the supply
    * - Internal energy
-     - the supply's charge over the window times the supply, less the static supply leakage of the node before the edge up to the input's 50% point and of the node after it from there on, less C times VDD squared for each output that rises; where two outputs switch on one edge, each output's table holds half
+     - the supply's charge over the window times the supply, less the static supply leakage of the node before the edge up to the input's 50% point and of the node after it from there on, less C times VDD squared for each output that rises and is not a pass output; where two outputs switch on one edge, each output's table holds half
    * - Pin capacitance
-     - charge into the pin over the window divided by the supply; ``capacitance`` is taken at the fastest slew and the lightest load, the conditions under which the ``arcs`` check of signoff run takes its charge
+     - charge into the pin over the window, less the steady current that the pin draws at rest in the nodes before and after the edge, divided by the supply; ``capacitance`` is taken at the fastest slew and the lightest load, the conditions under which the ``arcs`` check of signoff run takes its charge
    * - Leakage
      - an operating point in each of the 2\ :sup:`n` input states, summing V times I over the supply and every input source, so that gate current drawn from the input drivers counts
 
-Every window must end with each output within 2% of its rail, and every switching output must cross 20%, 50% and 80% in order inside its window. A failed measure, a truncated output, a missing index point, an unparsed number or a ngspice error stops ``make lib``, and the message names the point, the window and the run folder.
+The leakage run comes first, and its operating points give each output's level at rest in every node. A level further than 10% of the supply from its rail is a lost swing and stops ``make lib``, since char writes no Liberty for a reduced swing. Every window must end with each output within 2% of the supply of its level at rest, and every switching output must cross 20%, 50% and 80% in order inside its window. A failed measure, a truncated output, a missing index point, an unparsed number or a ngspice error stops ``make lib``, and the message names the point, the window and the run folder.
 
 Liberty
 -------
@@ -78,7 +78,7 @@ The header follows the kit's: units of ns, pF, V, uA and pW, the 7 by 7 grid of 
    * - input pin
      - ``capacitance`` is the mean of rise and fall, each taken at the fastest slew and lightest load over every side state; the ranges span every side state and load at the fastest slew
    * - output pin
-     - function, ``min_capacitance`` 0.001 pF and ``max_capacitance`` 0.3 pF
+     - function, ``min_capacitance`` 0.001 pF and ``max_capacitance`` 0.3 pF, or the end of a pass output's load index
 
 The Verilog view's specify block is generated from the typical Liberty (tt_1p20V_27C). Each arc becomes a path, conditional where the arc has a ``when`` and ``ifnone`` for the arc without one, and its rise and fall delays are the tables' values at an input slew of 0.0966 ns and a load of 0.0234 pF.
 
@@ -113,6 +113,26 @@ The shortest reset pulse is found by bisection in one ngspice run for each cell 
 Recovery and removal of RESET_B are not written. No clock samples it, and its release is an arc of its own (RESET_B rising to Q rising with A and B high), which the Liberty holds.
 
 Edges that move no output (an input that changes while the state holds) are not taken from the walk. The charge of a node that the edge leaves floating, such as the stack below RESET_B while the reset is held, depends on what came before it, and the walk's history gave up to six times the energy that the same edge draws from a cell at rest. These edges are simulated again one by one, each from the operating point of its node, or one edge after a set node where the state is held, with 2 ns after the ramp, and their leakage is taken off as for the arcs.
+
+Pass-transistor cells
+---------------------
+
+``pass_outputs`` names the outputs that are driven through pass devices from the inputs rather than from the supply. gefacmp_fa_pt12_1 names S and CO.
+
+.. code-block:: toml
+
+   inputs = ["A", "B", "CI"]
+   outputs = ["S", "CO"]
+   settle_ns = 16
+   pass_outputs = ["S", "CO"]
+
+Such an output falls through a pMOS only to about the threshold, and its restorer, a long nMOS with its gate on VDD, takes it the rest of the way. At 0.3 pF that tail outlasts any window of reasonable length: CO of gefacmp_fa_pt12_1 falling from CI needed 14 to 26 ns after the edge to come within 2% of VSS at 0.3 pF, measured on the extracted cell with ideal sources at four corners. The load index of a cell with pass outputs therefore ends at the largest load at which every window of every slew crosses 20%, 50% and 80% and settles, and ``max_capacitance`` of its outputs is that load. A crossing that ngspice never finds (its measure reports the time out of interval) ends the index at that load, while every other error still stops the run, and an index that would end before the smallest load stops it too. ``make lib`` prints where each index ends and why. With ``settle_ns`` of 16 the index of gefacmp_fa_pt12_1 ends at 0.18 pF at tt_1p20V_125C and at the three ss corners, and holds all seven loads at the other two.
+
+A pass output's load is charged by an input's driver, so its internal energy keeps the load's C times VDD squared that the supply never gave. The restorers conduct against a pass device whenever H or CO is high, so that the cell draws tens of microwatts at rest through its input pins. The leakage of each node sums V times I over the supply and every input source, as the ``arcs`` check of signoff run does, and the charge of an input edge has that steady current taken off, for the node before the edge up to its 50% point and for the node after it from there on. Without that, 40 uA over a 16 ns window would add about 500 fF to a pin of 5 fF.
+
+An input that reaches an output through a pass device charges that output's load, so its charge grows with the load: the rise of A at ss_1p08V_m40C draws 0.7 fF at one side state and 178 fF at 0.18 pF in another. ``capacitance`` is taken at the fastest slew and the lightest load, and the ranges hold the extremes over every side and load of the index.
+
+``make lib`` also writes build/lib/gefacmp_levels.rst, which ``make views`` copies to doc/gefacmp_levels.rst and ``[[rebuilt]]`` holds to a fresh build. It gives the lowest settled high and the highest settled low of every output of every cell at every corner, and for each cell with pass outputs the power at rest of every node from the supply and from the inputs, with the current into each input pin.
 
 Accuracy
 --------

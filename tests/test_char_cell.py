@@ -71,6 +71,7 @@ def test_mirror_takes_its_area_and_ports_from_its_views():
     ("bad_expression.toml", "function of Y"),
     ("idle_input.toml", "input B never changes an output"),
     ("extra_output.toml", "functions are given for"),
+    ("stray_pass_output.toml", "pass_outputs names Z, which is no output"),
 ])
 def test_bad_descriptions_fail(case, message):
     with pytest.raises(cell.CellError, match=message):

@@ -102,3 +102,26 @@ def test_a_written_library_reads_back():
     assert arc.one("cell_rise").values()[2][3] == pytest.approx(2.4)
     assert arc.one("cell_rise").index(1) == list(deck.SLEWS)
     assert library.one("operating_conditions", "tt_1p20V_27C").attributes["voltage"] == "1.2"
+
+
+def test_a_pass_output_ends_its_load_index_at_max_capacitance():
+    adder = cell.Cell("half_adder", ["A", "B"], ["S", "C"], {"S": "A ^ B", "C": "A & B"}, 2.0, area=10.0,
+                      pass_outputs=["S", "C"])
+    loads = deck.LOADS[:5]
+    found = []
+    for window in deck.windows(adder)[1:]:
+        for slew in range(len(deck.SLEWS)):
+            for load in range(len(loads)):
+                switching = dict(window.switching)
+                found.append(measure.Edge(window, slew, load, {o: 0.1 for o in switching},
+                                          {o: 0.05 for o in switching}, 0.02, 0.01, 10.0))
+    leakage = [measure.Leakage(state, 50.0, 40.0) for state in boolean.states(adder.inputs)]
+    result = results.CellResult(adder, CORNER, found, leakage, loads=loads)
+    library = liberty.parse(liberty.render("test_tt", CORNER, [result], "a test"))
+    pin = library.one("cell", "half_adder").one("pin", "S")
+    assert pin.attributes["max_capacitance"] == "0.108"
+    for arc in pin.find("timing"):
+        assert arc.one("cell_rise").index(2) == list(loads)
+        assert len(arc.one("cell_rise").values()[0]) == 5
+    for power in pin.find("internal_power"):
+        assert power.one("rise_power").index(2) == list(loads)

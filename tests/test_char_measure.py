@@ -114,8 +114,8 @@ def test_a_missing_measure_fails():
 
 
 def leakage_text(**changes):
-    found = {"leak_0": 2e-10, "supply_0": 1.9e-10, "level_0_y": 1.2,
-             "leak_1": 3e-10, "supply_1": 2.5e-10, "level_1_y": 1e-6}
+    found = {"leak_0": 2e-10, "supply_0": 1.9e-10, "level_0_y": 1.2, "pin_0_a": 1e-12,
+             "leak_1": 3e-10, "supply_1": 2.5e-10, "level_1_y": 1e-6, "pin_1_a": -4e-6}
     found.update(changes)
     return "\n".join(f"{name} = {value}" for name, value in found.items() if value is not None) + "\n"
 
@@ -125,14 +125,126 @@ def test_leakage_of_every_state():
     found = measure.read_leakage(leakage_text(), INVERTER, CORNER, states)
     assert [state.power for state in found] == pytest.approx([200.0, 300.0])
     assert [state.supply for state in found] == pytest.approx([190.0, 250.0])
+    # current into the pin is the opposite of the source's own
+    assert [state.inputs["A"] for state in found] == pytest.approx([-1e-12, 4e-6])
+    assert [state.levels["Y"] for state in found] == pytest.approx([1.2, 1e-6])
+
+
+@pytest.mark.parametrize("level, passes", [
+    (1.2 * 0.901, True), (1.2 * 0.899, False),
+])
+def test_a_settled_high_may_lie_within_ten_percent_of_its_rail(level, passes):
+    text = leakage_text(level_0_y=level)
+    if passes:
+        measure.read_leakage(text, INVERTER, CORNER, [{"A": 0}, {"A": 1}])
+    else:
+        with pytest.raises(measure.MeasureError, match="settles at 89.9% of VDD in !A.*loses swing"):
+            measure.read_leakage(text, INVERTER, CORNER, [{"A": 0}, {"A": 1}])
+
+
+@pytest.mark.parametrize("level, passes", [(1.2 * 0.099, True), (1.2 * 0.101, False)])
+def test_a_settled_low_may_lie_within_ten_percent_of_its_rail(level, passes):
+    text = leakage_text(level_1_y=level)
+    if passes:
+        measure.read_leakage(text, INVERTER, CORNER, [{"A": 0}, {"A": 1}])
+    else:
+        with pytest.raises(measure.MeasureError, match="settles at 10.1% of VDD in A"):
+            measure.read_leakage(text, INVERTER, CORNER, [{"A": 0}, {"A": 1}])
 
 
 @pytest.mark.parametrize("changes, message", [
     ({"leak_1": None}, "no measure leak_1"),
     ({"supply_0": -1e-12}, "leakage in !A is"),
-    ({"level_1_y": 0.03}, "Y is at 0.03 V in A"),
+    ({"level_1_y": 0.13}, "Y settles at 10.8% of VDD in A"),
+    ({"pin_1_a": None}, "no measure pin_1_a"),
+    ({"pin_0_a": "1e-3e"}, "not a number"),
     ({"leak_0": "inf"}, "leak_0 is inf"),
 ])
 def test_bad_leakage_fails(changes, message):
     with pytest.raises(measure.MeasureError, match=message):
         measure.read_leakage(leakage_text(**changes), INVERTER, CORNER, [{"A": 0}, {"A": 1}])
+
+
+# windows judged against the levels at rest, and the load index of a pass output
+
+SETTLED = {(("A", 0),): {"Y": 1.08}, (("A", 1),): {"Y": 0.0}}
+
+
+@pytest.mark.parametrize("level, passes", [(1.08 - 0.023, True), (1.08 - 0.025, False), (1.08 + 0.023, True),
+                                           (1.08 + 0.025, False)])
+def test_an_output_settles_at_its_level_at_rest(level, passes):
+    # 2% of 1.2 V is 24 mV, about the rest level of 1.08 V rather than the rail
+    points = measure.read_points(text(values(v_0_y=level, v_2_y=level)), SLEWS, LOADS)
+    if passes:
+        measure.edges(INVERTER, CORNER, PLAN, points, slews=SLEWS, loads=LOADS, settled=SETTLED)
+    else:
+        with pytest.raises(measure.MeasureError, match="not within 2% of 1.08 V"):
+            measure.edges(INVERTER, CORNER, PLAN, points, slews=SLEWS, loads=LOADS, settled=SETTLED)
+
+
+MISS = "Error: measure  t20_1_y  when(WHEN) : out of interval"
+TWO_SLEWS, THREE_LOADS = (0.0186, 0.0966), (0.001, 0.0234, 0.039)
+
+
+def grid_text(failing):
+    """Every point of two slews and three loads; failing maps a point to its trouble."""
+    lines = []
+    for slew_index, slew in enumerate(TWO_SLEWS):
+        width = slew / deck.RAMP_SHARE + INVERTER.settle_ns
+        for load_index in range(len(THREE_LOADS)):
+            start_1, start_2 = width, 2 * width
+            measures = values(**{
+                "t80_1_y": (start_1 + 0.019) * 1e-9, "t50_1_y": (start_1 + 0.030) * 1e-9,
+                "t20_1_y": (start_1 + 0.045) * 1e-9, "t20_2_y": (start_2 + 0.020) * 1e-9,
+                "t50_2_y": (start_2 + 0.036) * 1e-9, "t80_2_y": (start_2 + 0.060) * 1e-9})
+            trouble = failing.get((slew_index, load_index))
+            if trouble == "miss":
+                del measures["t20_1_y"]
+            elif trouble == "late":
+                measures["v_2_y"] = 0.9
+            lines.append(f"point {slew_index} {load_index} begins")
+            lines += [f"{name} = {value}" for name, value in measures.items()]
+            if trouble == "miss":
+                lines.append(MISS)
+            lines.append(f"point {slew_index} {load_index} done")
+    return "\n".join(lines) + "\n"
+
+
+def passed(failing):
+    points = measure.read_points(grid_text(failing), TWO_SLEWS, THREE_LOADS, missed=True)
+    return measure.pass_edges(INVERTER, CORNER, PLAN, points, slews=TWO_SLEWS, loads=THREE_LOADS)
+
+
+def test_a_missed_crossing_fails_a_cell_without_pass_outputs():
+    with pytest.raises(measure.MeasureError, match="out of interval"):
+        measure.read_points(grid_text({(0, 2): "miss"}), TWO_SLEWS, THREE_LOADS)
+
+
+def test_every_load_is_kept_when_every_edge_crosses_and_settles():
+    edges, kept, reason = passed({})
+    assert kept == 3 and reason is None and len(edges) == 2 * 3 * 2
+
+
+@pytest.mark.parametrize("failing, kept", [
+    ({(0, 2): "miss"}, 2),
+    ({(1, 1): "late"}, 1),
+    # the lower of two failing loads ends the index, in either slew order
+    ({(0, 2): "late", (1, 1): "miss"}, 1),
+    ({(0, 1): "miss", (1, 2): "late"}, 1),
+])
+def test_the_load_index_ends_before_the_first_failing_load(failing, kept):
+    edges, found, reason = passed(failing)
+    assert found == kept
+    assert {edge.load for edge in edges} == set(range(kept))
+    assert reason
+
+
+def test_a_pass_output_that_fails_at_the_smallest_load_fails():
+    with pytest.raises(measure.MeasureError, match="even the smallest load fails"):
+        passed({(1, 0): "late"})
+
+
+def test_other_trouble_still_fails_with_missed_crossings_allowed():
+    text = grid_text({}).replace("point 1 1 done", "doAnalyses: TRAN:  Timestep too small\npoint 1 1 done")
+    with pytest.raises(measure.MeasureError, match="Timestep too small"):
+        measure.read_points(text, TWO_SLEWS, THREE_LOADS, missed=True)

@@ -83,6 +83,17 @@ def test_internal_energy_leaves_out_the_load_and_leakage_and_is_shared():
         ((1.0 - static) + (1.0 - static - 0.001 * 1.44) / 2) / 2)
 
 
+def test_the_load_of_a_pass_output_stays_in_its_internal_energy():
+    # S is charged through the cell from an input's driver, C from the supply
+    adder = cell.Cell("half_adder", ["A", "B"], ["S", "C"], {"S": "A ^ B", "C": "A & B"}, 2.0, pass_outputs=["S"])
+    found = result(adder, edges(adder, energy=1.0), supply=100.0)
+    static = 100.0 * 10.0 * 1e-9
+    sums = {tuple(power.side.items()): power for power in found.power("S") if power.side is not None}
+    assert sums[(("B", 0),)].tables["rise_power"][0][1] == pytest.approx(1.0 - static)
+    carries = {tuple(power.side.items()): power for power in found.power("C") if power.side is not None}
+    assert carries[(("B", 1),)].tables["rise_power"][0][1] == pytest.approx((1.0 - static - 0.3 * 1.2 ** 2) / 2)
+
+
 def test_edges_that_switch_no_output_go_to_the_input_pin():
     found = result(MUX, edges(MUX), supply=100.0, energy=2.0)
     groups = found.input_power("A")
@@ -142,3 +153,26 @@ def test_leakage_is_taken_off_before_and_after_the_input_crosses():
 ])
 def test_pointwise_max_in_both_orders(tables, expected):
     assert results.pointwise_max(tables) == expected
+
+
+def test_steady_input_current_is_taken_off_the_charge():
+    # A draws 2 uA at rest where A and B are high, as a restorer against a pass device would; over a
+    # 10 ns span that is 20 fC, far more than the pin's own 12 fC
+    states = []
+    for state in boolean.states(HALF_ADDER.inputs):
+        current = 2e-6 if state == {"A": 1, "B": 1} else 0.0
+        states.append(measure.Leakage(state, 1.0, 1.0, {"S": 0.0, "C": 0.0}, {"A": current, "B": 0.0}))
+    crossing = SLEWS[0] / deck.RAMP_SHARE / 2
+
+    def charge(window, load):
+        steady = 0.0
+        if window.side.get("B"):
+            steady = 2e-6 * ((10.0 - crossing) if window.kind == "rise" else crossing) * 1e3
+        return (0.012 if window.kind == "rise" else -0.012) + steady
+
+    found = results.CellResult(HALF_ADDER, CORNER, edges(HALF_ADDER, charge=charge), states, slews=SLEWS,
+                               loads=LOADS)
+    figures = found.capacitance["A"]
+    assert figures["rise"] == pytest.approx(0.012 / 1.2)
+    assert figures["fall"] == pytest.approx(0.012 / 1.2)
+    assert figures["rise_range"] == pytest.approx((0.01, 0.01))

@@ -50,3 +50,51 @@ def test_leakage_agrees_with_a_second_simulation(second):
     states = {group.attributes["when"]: float(group.attributes["value"])
               for group in typical_cell().find("leakage_power")}
     assert states["A&!B&CI"] == pytest.approx(second["leakage"] * 1e12, rel=0.01)
+
+
+PT12 = ROOT / "build" / "extracted" / "gefacmp_fa_pt12_1.spice"
+SLOW = ROOT / "lib" / "gefacmp_ss_1p08V_m40C.lib"
+LEVELS = ROOT / "doc" / "gefacmp_levels.rst"
+
+
+@pytest.fixture(scope="module")
+def restorer(tmp_path_factory):
+    """The 12T adder in a deck of its own at ss_1p08V_m40C, with a 2 ps step limit and reltol=1e-4."""
+    if not PT12.is_file():
+        pytest.fail(f"{PT12} is missing; run make extract before the tests")
+    folder = tmp_path_factory.mktemp("restorer")
+    deck = (ROOT / "tests" / "cases" / "char" / "pt12_restorer.sp").read_text()
+    deck = deck.format(models=KIT / "models" / "cornerMOSlv.lib", netlist=PT12)
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("".join(f"osdi {KIT / 'osdi' / name}\n" for name in ("psp103.osdi",)))
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout[-2000:]
+    figures = dict(re.findall(r"^(level|current|after_180|after_300)\s*=\s*(\S+)", run.stdout, re.M))
+    assert set(figures) == {"level", "current", "after_180", "after_300"}, run.stdout[-2000:]
+    return {name: float(value) for name, value in figures.items()}
+
+
+def report_row(cell, corner, output):
+    rows = [row.split("\n     - ") for row in LEVELS.read_text().split("   * - ")[1:]]
+    return [row for row in rows if row[:3] == [cell, corner, output]][0]
+
+
+def test_a_settled_high_and_its_input_current_agree_with_a_second_simulation(restorer):
+    row = report_row("gefacmp_fa_pt12_1", "ss_1p08V_m40C", "CO")
+    assert row[4].strip() == "A&B&!CI"
+    assert float(row[3]) == pytest.approx(restorer["level"] / 1.08 * 100, abs=0.05)
+    # the 5.4% that CO stands below VDD is what the test can tell apart from a rail
+    assert 100 - float(row[3]) > 1.0
+    table = LEVELS.read_text().split("gefacmp_fa_pt12_1 at ss_1p08V_m40C")[1]
+    vdd, inputs, current_a = (float(cell.removeprefix("     - ")) for cell in
+                              table.split("   * - A&B&!CI\n")[1].split("\n     - ")[:3])
+    assert current_a == pytest.approx(restorer["current"] * 1e6, rel=0.01)
+    assert inputs == pytest.approx(restorer["current"] * 1.08 * 1e9, rel=0.01)
+
+
+def test_max_capacitance_ends_where_the_restorer_still_settles_in_the_window(restorer):
+    cell = liberty.parse(SLOW.read_text()).one("cell", "gefacmp_fa_pt12_1")
+    assert float(cell.one("pin", "CO").attributes["max_capacitance"]) == pytest.approx(0.18)
+    window = 0.0186 / 0.6 + 16.0
+    # within 2% of VSS inside the window at 0.18 pF, past its end at 0.3 pF
+    assert restorer["after_180"] * 1e9 < window < restorer["after_300"] * 1e9

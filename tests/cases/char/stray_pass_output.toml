@@ -1,0 +1,6 @@
+inputs = ["A", "B"]
+outputs = ["Y"]
+pass_outputs = ["Y", "Z"]
+
+[function]
+Y = "A & B"
