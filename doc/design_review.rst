@@ -21,7 +21,7 @@ Findings
    * - DR-2
      - The block named core cells that had no views, so it could never route.
      - The first block uses kit OR gates, gefacmp_c2r_1 trees and a bank of mirror and 12T adders. Each core cell joins the block when it is drawn.
-     - gefacmp_c2r_1 and gefacmp_c2p_1 are drawn and pass every cell check of signoff run, so three of the five central cells now exist. The block is not built yet: ``release:block:gefacmp_dr_add4``, ``gefacmp:routed``.
+     - gefacmp_c2r_1, gefacmp_c2p_1 and gefacmp_fa_pt12_1 are drawn and pass every cell check of signoff run, so four of the five central cells now exist. The block is not built yet: ``release:block:gefacmp_dr_add4``, ``gefacmp:routed``.
    * - DR-3
      - Chains, buffers and loads shared one supply, and the CPL rails overlapped.
      - The middle cell of each chain has its own supply source, each chain its own buffers, each CPL rail its own ideal source and inverter pair.
@@ -29,11 +29,11 @@ Findings
    * - DR-4
      - Pass cells lose swing on both sides, so slews, arcs and binding swing rows cannot be met.
      - Both levels are measured in every state and corner. Reduced-swing cells state ``levels`` and go into a second Liberty file per corner.
-     - Not built yet: ``release:cell:gefacmp_fa_pt12_1``, ``release:cell:gefacmp_fa_pt9_1``, ``release:bench:rca5``. The mirror adder restores both levels: the ``logic`` check of signoff run finds its outputs within 10% of a rail at all six corners, and ``make lib`` stops unless every output ends every window within 2% of its rail at every index point and corner (tests/test_char_measure.py holds the limit from both sides).
+     - ``make lib`` takes each output's level at rest in every node from an operating point and stops on a level further than 10% of VDD from its rail (tests/test_char_measure.py holds both sides of the limit); every window must then end within 2% of VDD of that level. It writes the lowest settled high and highest settled low of every output at every corner to doc/gefacmp_levels.rst, which ``[[rebuilt]]`` of signoff run holds to a fresh build. gefacmp_fa_pt12_1 keeps its swing at all six corners with ideal drivers: its lowest high is 92.6% of VDD (S at tt_1p20V_m40C) and its highest low 0.02%, so it needs neither ``levels`` nor the second Liberty file, and the ``logic`` check finds every output within 10% of its rail. tests/test_char_sim.py holds CO's high at ss_1p08V_m40C (94.6%) to a second simulation within 0.05% of VDD. The swing inside a chain and the 9T adder are not built yet: ``release:bench:rca5``, ``release:cell:gefacmp_fa_pt9_1``. The mirror adder restores both levels: the ``logic`` check of signoff run finds its outputs within 10% of a rail at all six corners, and ``make lib`` stops unless every output ends every window within 2% of its rail at every index point and corner (tests/test_char_measure.py holds the limit from both sides).
    * - DR-5
      - Input capacitance of a pass-through pin was taken at the largest load.
      - ``capacitance`` is measured under the conditions of signoff's capacitance deck, with both extremes in the ranges.
-     - For the mirror adder, whose inputs reach only gates, the ``arcs`` check of signoff run finds each pin's capacitance within its factor of charge over swing at all six corners, and the ranges span every side state and load (tests/test_char_results.py). The pass-through pins are not built yet: ``release:cell:gefacmp_fa_pt12_1``.
+     - For the mirror adder, whose inputs reach only gates, the ``arcs`` check of signoff run finds each pin's capacitance within its factor of charge over swing at all six corners, and the ranges span every side state and load (tests/test_char_results.py). Every input of gefacmp_fa_pt12_1 reaches an output through a pass device. Its ``capacitance`` is taken at the fastest slew and 1 fF, the conditions of signoff's own decks, less the steady current that the restorers draw through the pin, and the ``arcs`` check finds it within its factor at all six corners (A at tt_1p20V_27C: 5.38 fF written, 0.04 to 9.17 fF in signoff's runs). The ranges hold the charge at every side and load of the index, up to 178 fF for A rising into 0.18 pF at ss_1p08V_m40C. tests/test_char_results.py holds the steady-current correction to a hand calculation.
    * - DR-6
      - The benches ran the 155 C and supply rows at every corner and overran the budget.
      - One rca5 deck per corner holds every chain. The 155 C rows run at the typical corner, vmin at the typical corner and 27 C.
@@ -49,7 +49,7 @@ Findings
    * - DR-9
      - About 1,200 characterisation decks did not fit the budget.
      - One ngspice process per cell, corner and related pin, looping over slews; ``max_capacitance`` bounds pass outputs.
-     - char/ runs one ngspice process for each cell and corner, a walk through every input edge once with the slews and loads in turn, which took fewer core seconds than a process for each related pin (doc/characterisation.rst). CI prints each cell and corner's wall time. On 2 cores the ``lib`` step took 488 s for the mirror adder and the two C-elements at six corners, of the step's 12 minutes, so nine cells are projected to overrun the budget (doc/characterisation.rst, Run time). Pass outputs and their ``max_capacitance`` are not built yet: ``release:cell:gefacmp_fa_pt12_1``.
+     - char/ runs one ngspice process for each cell and corner, a walk through every input edge once with the slews and loads in turn, which took fewer core seconds than a process for each related pin (doc/characterisation.rst). CI prints each cell and corner's wall time. On 2 cores the ``lib`` step took 488 s for the mirror adder and the two C-elements at six corners, of the step's 12 minutes, so nine cells are projected to overrun the budget (doc/characterisation.rst, Run time). The outputs of gefacmp_fa_pt12_1 are pass outputs: their load index ends at the largest load at which every edge crosses 80% and settles in its window, which is 0.18 pF at tt_1p20V_125C and the three ss corners and 0.3 pF at the other two, and ``max_capacitance`` states it. tests/test_char_measure.py covers the end of the index, and tests/test_char_sim.py holds it at ss_1p08V_m40C to a second simulation in which CO settles inside the window at 0.18 pF and after it at 0.3 pF.
    * - DR-10
      - The matched-delay margin ignored wire load and could be removed by buffer removal.
      - The margin is at least 15% of the matched delay with routed wire load; delay cells are dont_touch; OpenSTA checks go against the CPL outputs.
@@ -57,7 +57,7 @@ Findings
    * - DR-11
      - Area and delay bounds were looser than the kit composition.
      - Area at most 47.1744 um2 (single rail) and 56.2464 um2 (CPL); carry delay at most 300 ps for restoring adders.
-     - Area: the ``spec`` row fa_mirror_area of signoff run passes for gefacmp_fa_mirror_1. Delay: ``gefacmp:spec:mirror_carry_delay`` (bench not built yet).
+     - Area: the ``spec`` rows fa_mirror_area and fa_pt12_area of signoff run pass for gefacmp_fa_mirror_1 and gefacmp_fa_pt12_1. Delay: ``gefacmp:spec:mirror_carry_delay`` (bench not built yet).
    * - DR-12
      - A rebuilt view was compared with itself.
      - Every Makefile target writes under build/; only ``make views`` writes lef/, lib/ and verilog/. The corners' ``lib`` entries read build/lib.
@@ -65,11 +65,11 @@ Findings
    * - DR-13
      - A fault without a build step was judged on the clean GDS; a floating cut piece stopped ngspice.
      - Each fault entry has ``build = "make CELL=NAME layout"``; the cut piece of H' keeps a diffusion connection.
-     - c2p_swapped_inputs is two ``[[fault]]`` entries, c2p_swapped_inputs_lvs and c2p_swapped_inputs_logic, each applying tests/faults/c2p_swapped_inputs.patch (A and B traded in the layout script only) with ``build = "make CELL=gefacmp_c2p_1 layout"``. The ``faults`` check of signoff run finds the first caught by lvs (the devices of A and B wired differently) and the second by logic (3 of 13 steps differ at tt_1p20V_m40C). The 12T faults are not built yet: ``release:fault:pt12_hbar_cut``, ``release:fault:pt12_restorer_short``.
+     - c2p_swapped_inputs is two ``[[fault]]`` entries, c2p_swapped_inputs_lvs and c2p_swapped_inputs_logic, each applying tests/faults/c2p_swapped_inputs.patch (A and B traded in the layout script only) with ``build = "make CELL=gefacmp_c2p_1 layout"``. The ``faults`` check of signoff run finds the first caught by lvs (the devices of A and B wired differently) and the second by logic (3 of 13 steps differ at tt_1p20V_m40C). pt12_hbar_cut is two entries, pt12_hbar_cut_lvs and pt12_hbar_cut_logic, applying tests/faults/pt12_hbar_cut.patch: the Metal1 bar of HBAR stops above its Metal2 branch, so that the inverter's pMOS is cut from the gates of MN3 and MP6, and both pieces keep a diffusion (the P contact of MP3, the drains of MN2 and MN4). lvs finds 10 nets against 9 and logic finds 6 of 29 steps differ (S at 0.461 V where the model says 0 at tt_1p20V_m40C), so ngspice solved the cut cell. pt12_restorer_short applies tests/faults/pt12_restorer_short.patch, the carry restorer drawn at 0.51 um, and lvs reports its length against the schematic's 0.52 um. All three entries build with ``make CELL=gefacmp_fa_pt12_1 layout``.
    * - DR-14
      - Power of a pass cell read at its own supply pin misses the current from its input drivers.
      - The middle cell's power is the sum of V times I over all its ports, the kit chain's included.
-     - Not built yet: ``release:case:pass_cell_port_power``, ``release:bench:rca5``.
+     - In char/, the leakage of every node sums V times I over the supply and every input source, as the ``arcs`` check of signoff run does, and doc/gefacmp_levels.rst gives for gefacmp_fa_pt12_1 the power of each node from VDD and from its inputs and the current into each pin: with H or CO high the restorers draw 17 to 47 uA through an input, 18 to 103 uW, against under 11 nW from VDD. tests/test_char_sim.py holds that current at ss_1p08V_m40C to a second simulation within 1%. The bench's power over all ports is not built yet: ``release:case:pass_cell_port_power``, ``release:bench:rca5``.
    * - DR-15
      - The CPL adder draws keeper current while CI waits at a spacer.
      - Each CPL input pair is fed from the true rail and a kit inverter of it; dualrail4 reports the supply current while inputs wait.

@@ -67,3 +67,20 @@ gefacmp_fa_mirror_1 is 17 sites wide. Both strips hold the gates in the same ord
 ``CO |CON| VSS`` and ``N2 |B| VSS |A| N2 |CI| CON |B| N1 |A| VSS |A| N3 |B| VSS |CI| N3 |CON| SN |CI| N4 |B| N5 |A| VSS |SN| S``
 
 with the PMOS strip on VDD and its own internal nodes. The strip breaks once, after the CO inverter, because the NMOS network has four nodes of odd degree. Four Metal1 tracks between the strips join the gate columns (CI, B, A, and CON with SN on one track). The drains of CON and SN cross the three input tracks on Metal2. The NMOS devices are 0.64 um wide and the PMOS devices 0.72 um, which is all that the four tracks leave of the row.
+
+12T pass-transistor adder
+-------------------------
+
+gefacmp_fa_pt12_1 is 12 sites wide. The PMOS strip holds the inverter of H on its own, then one run of six pass devices that shares every diffusion:
+
+``VDD |H| HBAR`` and ``H |CI| S |H| CI |HBAR| CO |H| A |B| H |A| B``
+
+Below them the NMOS strip holds the inverter's nMOS and the nMOS half of the transmission-gate XOR, then the two restorers on a strip of their own:
+
+``VSS |H| HBAR |CI| S |HBAR| CI`` and ``CO |VDD| VSS |VDD| H``
+
+The transmission gate's column is cut in the channel, H above and HBAR below, and the HBAR half runs on in poly to the gate of the carry mux. S, CI, CO and HBAR cross the channel on Metal1. H reaches its three gates, its two P contacts and its restorer on Metal2 above the P contacts, and HBAR and CI reach their gates on two Metal2 lines in the channel. A and B of the XOR pair cross on two Metal1 tracks in the channel, one within the other. The contacts beside the gates of MP4, MN3 and MP7, whose gate contacts land a Via1, stand 0.365 um from the gate instead of 0.255, so that each landing keeps 0.18 um from the Metal1 crossings beside it.
+
+The restorers are 0.15 um wide, with the strip widened to 0.30 um at each contact 0.07 um from the gate, as the kit's device generator draws a narrow device. Their gates join in poly below the strip and reach VDD through a poly riser at the right side of the cell and a Metal1 strap to the rail. The pass pMOS of the XOR pair, the carry mux and the transmission gate are 1.0 um wide on a strip from 2.30 to 3.30 um, and CI to CO runs through MP6 between two adjacent contacts, so that the rippling carry crosses the cell on one 0.51 um pitch.
+
+H and HBAR carry labels of their own, and the planted fault pt12_hbar_cut cuts the Metal1 bar of HBAR above its Metal2 branch.

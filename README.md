@@ -16,17 +16,18 @@ Tests:
 make test
 ```
 
-`signoff run signoff/gefacmp.toml` ends with one verdict line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and that list is printed at the end of every CI run. Its `faults` check plants each patch of tests/faults/ in a copy, draws the patched cell again and expects the named check to fail: c2p_swapped_inputs, A and B of gefacmp_c2p_1 swapped in the layout, must fail both lvs and logic.
+`signoff run signoff/gefacmp.toml` ends with one verdict line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and that list is printed at the end of every CI run. Its `faults` check plants each patch of tests/faults/ in a copy, draws the patched cell again and expects the named check to fail: c2p_swapped_inputs, A and B of gefacmp_c2p_1 swapped in the layout, must fail both lvs and logic; pt12_hbar_cut, HBAR of gefacmp_fa_pt12_1 cut between its inverter and the gates it drives, must fail both lvs and logic; pt12_restorer_short, the carry restorer of the 12T adder drawn 10 nm short, must fail lvs.
 
 ## Cells
 
 | cell | function | transistors | sites | area (um2) | Liberty |
 |---|---|---|---|---|---|
 | gefacmp_fa_mirror_1 | full adder, S = A ^ B ^ CI, CO = majority | 28 | 17 | 30.845 | six corners |
+| gefacmp_fa_pt12_1 | full adder of pass transistors with level restorers | 12 | 12 | 21.773 | six corners, S and CO to 0.18 pF at tt 125 C and the ss corners |
 | gefacmp_c2r_1 | C-element: Q rises when A and B are high, falls when both are low, and is low while RESET_B is low | 16 | 11 | 19.958 | six corners, with the shortest reset pulse |
 | gefacmp_c2p_1 | asymmetric C-element: Q rises when A and B are high and falls when A is low | 10 | 8 | 14.515 | six corners |
 
-The area is that of the cell boundary, from the `signoff run` of CI. The C-elements miss their stretch area goals (14.5152 and 12.7008 um2), because their hold devices read an inverter of their own, apart from the output inverter, so that neither the hold nor the shortest reset pulse depends on the load on Q; signoff/pending gives the figures. The Liberty files lib/gefacmp_CORNER.lib cover tt at 1.20 V and ss at 1.08 V, each at -40, 27 and 125 C (doc/characterisation.rst). The other cells of the first release are listed in signoff/pending until they are drawn.
+The area is that of the cell boundary, from the `signoff run` of CI. The 12T adder misses its stretch area goal (18.144 um2), because its crossing nets need three Metal1 tracks and Metal2 in the channel. Its outputs are driven through pass devices, so their settled highs stand at 92.6 to 95.4% of VDD, and its restorers draw 17 to 47 uA from an input driver whenever H or CO is high (doc/gefacmp_levels.rst, written by `make lib`). The C-elements miss their stretch area goals (14.5152 and 12.7008 um2), because their hold devices read an inverter of their own, apart from the output inverter, so that neither the hold nor the shortest reset pulse depends on the load on Q; signoff/pending gives the figures. The Liberty files lib/gefacmp_CORNER.lib cover tt at 1.20 V and ss at 1.08 V, each at -40, 27 and 125 C (doc/characterisation.rst). The other cells of the first release are listed in signoff/pending until they are drawn.
 
 ## Layout
 
@@ -35,7 +36,7 @@ The area is that of the cell boundary, from the `signoff run` of CI. The C-eleme
 | cells/NAME/NAME.cdl | schematic, written by hand |
 | cells/NAME/NAME.tcl | Magic layout script |
 | cells/NAME/NAME.v.in | Verilog function |
-| cells/NAME/NAME.toml | characterisation description: inputs, outputs, functions, next state and pulses of a C-element, settling time |
+| cells/NAME/NAME.toml | characterisation description: inputs, outputs, functions, next state and pulses of a C-element, outputs driven through pass devices, settling time |
 | layout/ | row frame, shapes and pins shared by the layout scripts; LEF and pin access scripts |
 | char/ | the characteriser, which writes Liberty, and the Verilog generator |
 | lef/, lib/, verilog/ | committed views, rebuilt by `make views` |
