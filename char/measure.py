@@ -11,6 +11,7 @@ MARK = re.compile(r"^point (\d+) (\d+) (begins|done)$")
 TROUBLE = re.compile(r"\bfailed\b|^error|\berror:|^fatal|singular matrix|timestep too small|\baborted\b", re.I)
 # a crossing that a measure never finds, which ends the load index of a pass output
 MISSED = re.compile(r"^error: measure\s+(t\d+_\d+_\w+)\s+when\(WHEN\) : out of interval$", re.I)
+MISSING = "missed"
 
 # an output counts as settled within this share of the supply of the level
 # that it holds in its state at rest
@@ -23,6 +24,10 @@ SWING = 0.10
 
 class MeasureError(Exception):
     pass
+
+
+class Unsettled(MeasureError):
+    """An output that has not crossed or settled when its window ends."""
 
 
 def number(name, value, where):
@@ -74,9 +79,6 @@ def read_points(text, slews, loads, source="ngspice output", missed=False):
     return points
 
 
-MISSING = "missed"
-
-
 def take(values, name, where):
     if name not in values:
         raise MeasureError(f"{where}: no measure {name}")
@@ -114,10 +116,10 @@ def pass_edges(cell, corner, plan, points, slews=deck.SLEWS, loads=deck.LOADS, s
             continue
         try:
             if MISSING in values:
-                raise MeasureError(values[MISSING])
+                raise Unsettled(values[MISSING])
             found[(slew_index, load_index)] = point_edges(cell, corner, plan, values, slew_index, load_index,
                                                           slews, loads, source, settled)
-        except MeasureError as error:
+        except Unsettled as error:
             kept, reason = load_index, f"slew {slews[slew_index]} ns, load {loads[load_index]} pF: {error}"
     if kept == 0:
         raise MeasureError(f"{source}: even the smallest load fails: {reason}")
@@ -150,7 +152,7 @@ def point_edges(cell, corner, plan, values, slew_index, load_index, slews, loads
                 raise MeasureError(f"{where}: {output} crosses 20%, 50% and 80% out of order in window "
                                    f"{window.index}")
             if order[-1] > start + width:
-                raise MeasureError(f"{where}: {output} crosses after window {window.index} ends")
+                raise Unsettled(f"{where}: {output} crosses after window {window.index} ends")
             delay[output] = times[50] - (start + ramp / 2)
             transition[output] = abs(times[80] - times[20])
         energy = -take(values, f"e_{tag}", where) * vdd * 1e12
@@ -168,8 +170,8 @@ def check_levels(cell, window, levels, vdd, where, settled=None):
         else:
             expected = settled[tuple(sorted(state.items()))][output]
         if abs(level - expected) > SETTLED * vdd:
-            raise MeasureError(f"{where}: {output} is at {level:.4g} V, not within {SETTLED:.0%} of "
-                               f"{expected:.4g} V at the end of the window; raise settle_ns")
+            raise Unsettled(f"{where}: {output} is at {level:.4g} V, not within {SETTLED:.0%} of "
+                            f"{expected:.4g} V at the end of the window; raise settle_ns")
 
 
 @dataclasses.dataclass

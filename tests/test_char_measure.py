@@ -202,6 +202,8 @@ def grid_text(failing):
                 del measures["t20_1_y"]
             elif trouble == "late":
                 measures["v_2_y"] = 0.9
+            elif trouble == "lost":
+                del measures["e_2"]
             lines.append(f"point {slew_index} {load_index} begins")
             lines += [f"{name} = {value}" for name, value in measures.items()]
             if trouble == "miss":
@@ -242,6 +244,11 @@ def test_the_load_index_ends_before_the_first_failing_load(failing, kept):
 def test_a_pass_output_that_fails_at_the_smallest_load_fails():
     with pytest.raises(measure.MeasureError, match="even the smallest load fails"):
         passed({(1, 0): "late"})
+
+
+def test_a_missing_measure_at_a_heavy_load_fails_rather_than_ending_the_index():
+    with pytest.raises(measure.MeasureError, match="no measure e_2"):
+        passed({(1, 2): "lost"})
 
 
 def test_other_trouble_still_fails_with_missed_crossings_allowed():
