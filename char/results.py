@@ -166,9 +166,15 @@ class CellResult:
                 found += groups + [Power(pin, None, mean)]
         return found
 
+    @staticmethod
+    def at_rest(figures, before, after, crossing, span):
+        """A figure at rest of the node before an edge up to its input's 50% point, then of the node after,
+        times the time in ns."""
+        return figures[key(dict(before))] * crossing + figures[key(dict(after))] * (span - crossing)
+
     def static(self, before, after, crossing, span):
         """Leakage energy in pJ of the node before an edge up to its input's 50% point, then of the node after."""
-        return (self.supply[key(dict(before))] * crossing + self.supply[key(dict(after))] * (span - crossing)) * 1e-9
+        return self.at_rest(self.supply, before, after, crossing, span) * 1e-9
 
     def input_power(self, pin):
         """Edges of pin that move no output, by side, each from the cell at rest; a full adder has none."""
@@ -193,11 +199,9 @@ class CellResult:
     def steady_charge(self, edge, pin):
         """Charge in pC that pin's driver sends at rest over an edge's span: the current of the node before
         the edge up to its 50% point, then of the node after it; restorers against a pass device draw it."""
-        window = edge.window
         crossing = self.slews[edge.slew] / deck.RAMP_SHARE / 2
-        before = self.steady[key(dict(window.before))].get(pin, 0.0)
-        after = self.steady[key(dict(window.after))].get(pin, 0.0)
-        return (before * crossing + after * (edge.span - crossing)) * 1e3
+        currents = {node: inputs.get(pin, 0.0) for node, inputs in self.steady.items()}
+        return self.at_rest(currents, edge.window.before, edge.window.after, crossing, edge.span) * 1e3
 
     def pin_capacitance(self, pin):
         """Charge over swing at the fastest slew and smallest load, less the steady input current; the

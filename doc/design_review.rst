@@ -29,7 +29,7 @@ Findings
    * - DR-4
      - Pass cells lose swing on both sides, so slews, arcs and binding swing rows cannot be met.
      - Both levels are measured in every state and corner. Reduced-swing cells state ``levels`` and go into a second Liberty file per corner.
-     - ``make lib`` takes each output's level at rest in every node from an operating point and stops on a level further than 10% of VDD from its rail (tests/test_char_measure.py holds both sides of the limit); every window must then end within 2% of VDD of that level. It writes the lowest settled high and highest settled low of every output at every corner to doc/gefacmp_levels.rst, which ``[[rebuilt]]`` of signoff run holds to a fresh build. gefacmp_fa_pt12_1 keeps its swing at all six corners with ideal drivers: its lowest high is 92.6% of VDD (S at tt_1p20V_m40C) and its highest low 0.02%, so it needs neither ``levels`` nor the second Liberty file, and the ``logic`` check finds every output within 10% of its rail. tests/test_char_sim.py holds CO's high at ss_1p08V_m40C (94.6%) to a second simulation within 0.05% of VDD. The swing inside a chain and the 9T adder are not built yet: ``release:bench:rca5``, ``release:cell:gefacmp_fa_pt9_1``. The mirror adder restores both levels: the ``logic`` check of signoff run finds its outputs within 10% of a rail at all six corners, and ``make lib`` stops unless every output ends every window within 2% of its rail at every index point and corner (tests/test_char_measure.py holds the limit from both sides).
+     - ``make lib`` takes each output's level at rest in every node from an operating point and stops on a level further than 10% of VDD from its rail (tests/test_char_measure.py holds both sides of the limit); every window must then end within 2% of VDD of that level. It writes the lowest settled high and highest settled low of every output at every corner to doc/gefacmp_levels.rst, which ``[[rebuilt]]`` of signoff run holds to a fresh build. gefacmp_fa_pt12_1 keeps its swing at all six corners with ideal drivers: its lowest high is 92.6% of VDD (S at tt_1p20V_m40C) and its highest low 0.02%, so it needs neither ``levels`` nor the second Liberty file, and the ``logic`` check finds every output within 10% of its rail. tests/test_char_sim.py holds CO's high at ss_1p08V_m40C (94.6%) to a second simulation within 0.05% of VDD. Inside a chain it loses its carry high: with A high and B low at every bit, a rising carry driven by two inverters of inv_1 size through five extracted cells stands at 72%, 52% and 6% of VDD after one, two and three at tt_1p20V_27C, because every carry restorer draws its current through the pass devices and the driver ahead of it. tests/test_char_sim.py holds this as a listed miss (an expected failure that CI reports), and ``release:cell:gefacmp_fa_pt12_1`` names it; the 5-bit bench is to judge it with ``gefacmp:spec:pt12_errors``. The bench and the 9T adder are not built yet: ``release:bench:rca5``, ``release:cell:gefacmp_fa_pt9_1``. The mirror adder restores both levels: the ``logic`` check of signoff run finds its outputs within 10% of a rail at all six corners, and ``make lib`` stops unless every output ends every window within 2% of its rail at every index point and corner (tests/test_char_measure.py holds the limit from both sides).
    * - DR-5
      - Input capacitance of a pass-through pin was taken at the largest load.
      - ``capacitance`` is measured under the conditions of signoff's capacitance deck, with both extremes in the ranges.

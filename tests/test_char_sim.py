@@ -98,3 +98,28 @@ def test_max_capacitance_ends_where_the_restorer_still_settles_in_the_window(res
     window = 0.0186 / 0.6 + 16.0
     # within 2% of VSS inside the window at 0.18 pF, past its end at 0.3 pF
     assert restorer["after_180"] * 1e9 < window < restorer["after_300"] * 1e9
+
+
+@pytest.fixture(scope="module")
+def chain(tmp_path_factory):
+    """Five 12T adders that propagate a rising carry, at tt_1p20V_27C."""
+    if not PT12.is_file():
+        pytest.fail(f"{PT12} is missing; run make extract before the tests")
+    folder = tmp_path_factory.mktemp("chain")
+    deck = (ROOT / "tests" / "cases" / "char" / "pt12_chain.sp").read_text()
+    deck = deck.format(models=KIT / "models" / "cornerMOSlv.lib", netlist=PT12)
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("".join(f"osdi {KIT / 'osdi' / name}\n" for name in ("psp103.osdi",)))
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout[-2000:]
+    figures = dict(re.findall(r"^(carry_\d)\s*=\s*(\S+)", run.stdout, re.M))
+    assert set(figures) == {"carry_1", "carry_2", "carry_3", "carry_5"}, run.stdout[-2000:]
+    return {name: float(value) / 1.2 for name, value in figures.items()}
+
+
+# a listed miss: every carry restorer draws its current through the pass devices and the driver ahead of
+# it, so that the high falls at each cell (72%, 52% and 6% of VDD after one, two and three when this
+# case was written); the 5-bit bench judges the chain
+@pytest.mark.xfail(strict=True, reason="finding: the 12T adder's carry high collapses along a propagate chain")
+def test_a_propagate_chain_keeps_its_carry_high(chain):
+    assert chain["carry_5"] > 0.9

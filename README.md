@@ -27,7 +27,7 @@ make test
 | gefacmp_c2r_1 | C-element: Q rises when A and B are high, falls when both are low, and is low while RESET_B is low | 16 | 11 | 19.958 | six corners, with the shortest reset pulse |
 | gefacmp_c2p_1 | asymmetric C-element: Q rises when A and B are high and falls when A is low | 10 | 8 | 14.515 | six corners |
 
-The area is that of the cell boundary, from the `signoff run` of CI. The 12T adder misses its stretch area goal (18.144 um2), because its crossing nets need three Metal1 tracks and Metal2 in the channel. Its outputs are driven through pass devices, so their settled highs stand at 92.6 to 95.4% of VDD, and its restorers draw 17 to 47 uA from an input driver whenever H or CO is high (doc/gefacmp_levels.rst, written by `make lib`). The C-elements miss their stretch area goals (14.5152 and 12.7008 um2), because their hold devices read an inverter of their own, apart from the output inverter, so that neither the hold nor the shortest reset pulse depends on the load on Q; signoff/pending gives the figures. The Liberty files lib/gefacmp_CORNER.lib cover tt at 1.20 V and ss at 1.08 V, each at -40, 27 and 125 C (doc/characterisation.rst). The other cells of the first release are listed in signoff/pending until they are drawn.
+The area is that of the cell boundary, from the `signoff run` of CI. The 12T adder misses its stretch area goal (18.144 um2), because its crossing nets need three Metal1 tracks and Metal2 in the channel. Its outputs are driven through pass devices, so their settled highs stand at 92.6 to 95.4% of VDD, and its restorers draw 17 to 47 uA from an input driver whenever H or CO is high (doc/gefacmp_levels.rst, written by `make lib`). Those currents add up along a carry chain: a rising carry propagated through five cells from an inv_1-sized driver falls to 6% of VDD by the third cell at tt 1.20 V 27 C, so the cell does not ripple at the typical corner (a listed miss in tests/test_char_sim.py, and a finding in signoff/pending). The C-elements miss their stretch area goals (14.5152 and 12.7008 um2), because their hold devices read an inverter of their own, apart from the output inverter, so that neither the hold nor the shortest reset pulse depends on the load on Q; signoff/pending gives the figures. The Liberty files lib/gefacmp_CORNER.lib cover tt at 1.20 V and ss at 1.08 V, each at -40, 27 and 125 C (doc/characterisation.rst). The other cells of the first release are listed in signoff/pending until they are drawn.
 
 ## Layout
 
