@@ -6,8 +6,9 @@
 * against the pass devices, so the cell draws a steady current through an
 * input pin whenever H or CO is high; their lengths follow the paper's 3 and
 * 4 times the minimum (0.39 um and 0.52 um) at the minimum width
-* the pass pMOS of Modules I and III are 1.0 um wide, so that H and CO stay
-* above 90% of VDD against the restorers at every corner
+* every pass pMOS is 1.0 um wide, so that H and CO stay above 90% of VDD
+* against the restorers at every corner when the inputs are driven ideally;
+* at 0.5 um H stood at 85 to 88% of VDD in a first sweep of this schematic
 
 .SUBCKT gefacmp_fa_pt12_1 A B CI S CO VDD VSS
 *.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B
