@@ -13,21 +13,26 @@ TYPICAL = ROOT / "lib" / "gefacmp_tt_1p20V_27C.lib"
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
-@pytest.fixture(scope="module")
-def second(tmp_path_factory):
-    """The mirror adder in a deck of its own, with a 2 ps step limit and reltol=1e-4."""
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} is missing; run make extract before the tests")
-    folder = tmp_path_factory.mktemp("second")
-    deck = (ROOT / "tests" / "cases" / "char" / "mirror_carry.sp").read_text()
-    deck = deck.format(models=KIT / "models" / "cornerMOSlv.lib", netlist=NETLIST)
+def simulate(folder, case, netlist, names):
+    """Runs a case deck of tests/cases/char on an extracted netlist and returns its named figures."""
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make extract before the tests")
+    deck = (ROOT / "tests" / "cases" / "char" / case).read_text()
+    deck = deck.format(models=KIT / "models" / "cornerMOSlv.lib", netlist=netlist)
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text("".join(f"osdi {KIT / 'osdi' / name}\n" for name in ("psp103.osdi",)))
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout[-2000:]
-    figures = dict(re.findall(r"^(delay_rise|delay_fall|leakage)\s*=\s*(\S+)", run.stdout, re.M))
-    assert set(figures) == {"delay_rise", "delay_fall", "leakage"}, run.stdout[-2000:]
+    figures = dict(re.findall(rf"^({'|'.join(names)})\s*=\s*(\S+)", run.stdout, re.M))
+    assert set(figures) == set(names), run.stdout[-2000:]
     return {name: float(value) for name, value in figures.items()}
+
+
+@pytest.fixture(scope="module")
+def second(tmp_path_factory):
+    """The mirror adder in a deck of its own, with a 2 ps step limit and reltol=1e-4."""
+    return simulate(tmp_path_factory.mktemp("second"), "mirror_carry.sp", NETLIST,
+                    ["delay_rise", "delay_fall", "leakage"])
 
 
 def typical_cell():
@@ -60,18 +65,8 @@ LEVELS = ROOT / "doc" / "gefacmp_levels.rst"
 @pytest.fixture(scope="module")
 def restorer(tmp_path_factory):
     """The 12T adder in a deck of its own at ss_1p08V_m40C, with a 2 ps step limit and reltol=1e-4."""
-    if not PT12.is_file():
-        pytest.fail(f"{PT12} is missing; run make extract before the tests")
-    folder = tmp_path_factory.mktemp("restorer")
-    deck = (ROOT / "tests" / "cases" / "char" / "pt12_restorer.sp").read_text()
-    deck = deck.format(models=KIT / "models" / "cornerMOSlv.lib", netlist=PT12)
-    (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("".join(f"osdi {KIT / 'osdi' / name}\n" for name in ("psp103.osdi",)))
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout[-2000:]
-    figures = dict(re.findall(r"^(level|current|after_180|after_300)\s*=\s*(\S+)", run.stdout, re.M))
-    assert set(figures) == {"level", "current", "after_180", "after_300"}, run.stdout[-2000:]
-    return {name: float(value) for name, value in figures.items()}
+    return simulate(tmp_path_factory.mktemp("restorer"), "pt12_restorer.sp", PT12,
+                    ["level", "current", "after_180", "after_300"])
 
 
 def report_row(cell, corner, output):
@@ -102,19 +97,10 @@ def test_max_capacitance_ends_where_the_restorer_still_settles_in_the_window(res
 
 @pytest.fixture(scope="module")
 def chain(tmp_path_factory):
-    """Five 12T adders that propagate a rising carry, at tt_1p20V_27C."""
-    if not PT12.is_file():
-        pytest.fail(f"{PT12} is missing; run make extract before the tests")
-    folder = tmp_path_factory.mktemp("chain")
-    deck = (ROOT / "tests" / "cases" / "char" / "pt12_chain.sp").read_text()
-    deck = deck.format(models=KIT / "models" / "cornerMOSlv.lib", netlist=PT12)
-    (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("".join(f"osdi {KIT / 'osdi' / name}\n" for name in ("psp103.osdi",)))
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout[-2000:]
-    figures = dict(re.findall(r"^(carry_\d)\s*=\s*(\S+)", run.stdout, re.M))
-    assert set(figures) == {"carry_1", "carry_2", "carry_3", "carry_5"}, run.stdout[-2000:]
-    return {name: float(value) / 1.2 for name, value in figures.items()}
+    """Five 12T adders that propagate a rising carry, at tt_1p20V_27C, as shares of VDD."""
+    figures = simulate(tmp_path_factory.mktemp("chain"), "pt12_chain.sp", PT12,
+                       ["carry_1", "carry_2", "carry_3", "carry_5"])
+    return {name: value / 1.2 for name, value in figures.items()}
 
 
 # a listed miss: every carry restorer draws its current through the pass devices and the driver ahead of

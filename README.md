@@ -16,6 +16,12 @@ Tests:
 make test
 ```
 
+A case that fails and is kept as a listed miss is marked as an expected failure, and `make test` reports it without failing:
+
+| test | miss |
+|---|---|
+| tests/test_char_sim.py::test_a_propagate_chain_keeps_its_carry_high | the carry high of the 12T adder falls along a propagate chain (72%, 52% and 6% of VDD after one, two and three cells at tt 1.20 V 27 C), because every carry restorer draws its current through the pass devices ahead of it |
+
 `signoff run signoff/gefacmp.toml` ends with one verdict line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and that list is printed at the end of every CI run. Its `faults` check plants each patch of tests/faults/ in a copy, draws the patched cell again and expects the named check to fail: c2p_swapped_inputs, A and B of gefacmp_c2p_1 swapped in the layout, must fail both lvs and logic; pt12_hbar_cut, HBAR of gefacmp_fa_pt12_1 cut between its inverter and the gates it drives, must fail both lvs and logic; pt12_restorer_short, the carry restorer of the 12T adder drawn 10 nm short, must fail lvs.
 
 ## Cells
