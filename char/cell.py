@@ -8,7 +8,7 @@ import tomllib
 
 from char import boolean
 
-KEYS = {"inputs", "outputs", "function", "settle_ns", "state", "pulse", "pass_outputs"}
+KEYS = {"inputs", "outputs", "function", "settle_ns", "state", "pulse", "pass_outputs", "pairs"}
 SUPPLIES = ("VDD", "VSS")
 LEVELS = {"low": 0, "high": 1}
 
@@ -49,9 +49,25 @@ class Cell:
     state: dict = dataclasses.field(default_factory=dict)     # node -> next state expression
     pulses: dict = dataclasses.field(default_factory=dict)    # input -> level of its shortest pulse
     pass_outputs: list = dataclasses.field(default_factory=list)   # driven through pass devices
+    pairs: dict = dataclasses.field(default_factory=dict)     # complement -> true input, driven as one
     area: float = 0.0
     ports: list = dataclasses.field(default_factory=list)
     trees: dict = dataclasses.field(default_factory=dict, repr=False)
+
+    @property
+    def input_pins(self):
+        """Every input pin, each true input followed by its complement."""
+        return [name for pin in self.inputs for name in [pin] + self.complements(pin)]
+
+    def complements(self, pin):
+        return [complement for complement, true in self.pairs.items() if true == pin]
+
+    def true_pin(self, pin):
+        return self.pairs.get(pin, pin)
+
+    def levels(self, state):
+        """Level of every input pin where the true inputs stand as in state."""
+        return {pin: int(state[self.true_pin(pin)]) ^ (pin in self.pairs) for pin in self.input_pins}
 
     def tree(self, name, text):
         if name not in self.trees:
@@ -199,16 +215,38 @@ def read_ports(netlist, name):
     return header.group(1).split()
 
 
-def check_expressions(path, kind, expressions, known):
+def check_expressions(path, kind, expressions, known, pairs=None):
     for name, text in expressions.items():
         try:
             used = boolean.names(boolean.parse(text))
         except boolean.ExpressionError as error:
             raise CellError(f"{path}: {kind} of {name}: {error}") from None
+        paired = sorted(used & set(pairs or {}))
+        if paired:
+            raise CellError(f"{path}: {kind} of {name} reads {paired[0]}, the complement of "
+                            f"{pairs[paired[0]]}; write it in the true inputs")
         stray = used - known
         if stray:
             raise CellError(f"{path}: {kind} of {name} reads {', '.join(sorted(stray))}, "
                             f"which is no input{' or state' if kind == 'function' else ''}")
+
+
+def check_pairs(path, pairs, inputs, outputs):
+    seen = set()
+    for complement, true in pairs.items():
+        label = f"{path}: pair {complement} = {true!r}"
+        if not isinstance(true, str):
+            raise CellError(f"{label}: give the name of the true input")
+        if complement == true:
+            raise CellError(f"{label} pairs a pin with itself")
+        for member in (complement, true):
+            if member in outputs:
+                raise CellError(f"{label}: {member} is an output, and only inputs are paired")
+            if member not in inputs:
+                raise CellError(f"{label}: {member} is no input of the cell")
+            if member in seen:
+                raise CellError(f"{label}: {member} is paired twice")
+            seen.add(member)
 
 
 def load(path, lef=None, netlist=None):
@@ -231,12 +269,20 @@ def load(path, lef=None, netlist=None):
     state, pulses = dict(data.get("state", {})), dict(data.get("pulse", {}))
     if not inputs or not outputs:
         raise CellError(f"{path}: a cell needs inputs and outputs")
+    pairs = data.get("pairs", {})
+    if not isinstance(pairs, dict):
+        raise CellError(f"{path}: pairs must be a table of complement = true input")
+    check_pairs(path, pairs, inputs, outputs)
+    # the leakage deck sweeps one source into a held state, which would leave its pair's rails apart
+    if pairs and state:
+        raise CellError(f"{path}: a cell with a [state] cannot have [pairs]")
     if set(functions) != set(outputs):
         raise CellError(f"{path}: functions are given for {sorted(functions)}, the outputs are {sorted(outputs)}")
     clash = set(state) & (set(inputs) | set(outputs))
     if clash:
         raise CellError(f"{path}: the state {', '.join(sorted(clash))} is named as a pin")
-    check_expressions(path, "function", functions, set(inputs) | set(state))
+    inputs = [pin for pin in inputs if pin not in pairs]
+    check_expressions(path, "function", functions, set(inputs) | set(state), pairs)
     check_expressions(path, "next state", state, set(inputs) | set(state))
     for pin, level in pulses.items():
         if pin not in inputs or level not in LEVELS:
@@ -249,7 +295,7 @@ def load(path, lef=None, netlist=None):
     settle = float(data.get("settle_ns", 8.0))
     if settle <= 0:
         raise CellError(f"{path}: settle_ns must be positive")
-    cell = Cell(name, inputs, outputs, functions, settle, state, pulses, passing)
+    cell = Cell(name, inputs, outputs, functions, settle, state, pulses, passing, pairs=pairs)
     for node in state:
         cell.holder(node)
 
@@ -257,7 +303,7 @@ def load(path, lef=None, netlist=None):
         cell.area = read_lef_area(lef, name)
     if netlist is not None:
         cell.ports = read_ports(netlist, name)
-        expected = set(inputs) | set(outputs) | set(SUPPLIES)
+        expected = set(cell.input_pins) | set(outputs) | set(SUPPLIES)
         if set(cell.ports) != expected:
             raise CellError(f"{netlist}: ports {' '.join(cell.ports)} differ from {path}'s pins and supplies")
     moving = {event.pin for event in cell.events() if event.switching}

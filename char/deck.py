@@ -167,13 +167,14 @@ def window_ns(cell, slew):
     return slew / RAMP_SHARE + cell.settle_ns
 
 
-def source(name, node, plan, pin):
-    points, level = ["{0} {0}"], 0
+def source(name, node, plan, pin, inverted=0):
+    """PWL of pin over the walk; inverted gives its complement, on the same time points."""
+    points, level = ["{0} {vdd}" if inverted else "{0} {0}"], 0
     for window in plan:
         if window.pin == pin:
             start = f"{window.index}*w"
             new = 1 - level
-            points.append(f"{{{start}}} {{{level}*vdd}} {{{start}+ramp}} {{{new}*vdd}}")
+            points.append(f"{{{start}}} {{{level ^ inverted}*vdd}} {{{start}+ramp}} {{{new ^ inverted}*vdd}}")
             level = new
     return f"{name} {node} 0 pwl({' '.join(points)})"
 
@@ -191,8 +192,8 @@ def arc_deck(cell, corner, netlist, slews=SLEWS, loads=LOADS):
     connections = ["0" if port == "VSS" else port.lower() for port in cell.ports]
     lines.append(f"xc {' '.join(connections)} {cell.name}")
     lines.append("vdd vdd 0 {vdd}")
-    for pin in cell.inputs:
-        lines.append(source(f"v{pin.lower()}", pin.lower(), plan, pin))
+    for pin in cell.input_pins:
+        lines.append(source(f"v{pin.lower()}", pin.lower(), plan, cell.true_pin(pin), int(pin in cell.pairs)))
     for output in cell.outputs:
         lines.append(f"cl_{output.lower()} {output.lower()} 0 {loads[0]:g}p")
 
@@ -226,6 +227,9 @@ def point(cell, corner, plan, slew_index, load_index, slew):
             continue
         lines.append(f"meas tran e_{tag} integ i(vdd) from={start:.6g}n to={end:.6g}n")
         lines.append(f"meas tran q_{tag} integ i(v{window.pin.lower()}) from={start:.6g}n to={end:.6g}n")
+        for complement in cell.complements(window.pin):
+            lines.append(f"meas tran q_{tag}_{complement.lower()} integ i(v{complement.lower()}) "
+                         f"from={start:.6g}n to={end:.6g}n")
         for output, edge in window.switching:
             for share in (20, 50, 80):
                 lines.append(f"meas tran t{share}_{tag}_{output.lower()} when v({output.lower()})="
@@ -255,7 +259,7 @@ def preparation(cell, node):
 def powers(cell, corner, index=""):
     # gate current from the input drivers counts too
     sources = [f"i(vdd){index}*{corner.vdd:g}"]
-    sources += [f"i(v{pin.lower()}){index}*v({pin.lower()}){index}" for pin in cell.inputs]
+    sources += [f"i(v{pin.lower()}){index}*v({pin.lower()}){index}" for pin in cell.input_pins]
     return f"-({' + '.join(sources)})", f"-i(vdd){index}*{corner.vdd:g}"
 
 
@@ -270,14 +274,14 @@ def leakage_deck(cell, corner, netlist):
     connections = ["0" if port == "VSS" else port.lower() for port in cell.ports]
     lines.append(f"xc {' '.join(connections)} {cell.name}")
     lines.append(f"vdd vdd 0 {corner.vdd:g}")
-    for pin in cell.inputs:
+    for pin in cell.input_pins:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 0")
     lines += [".control", "set noaskquit"]
     nodes = cell.nodes()
     for number, node in enumerate(nodes):
         origin, pin = preparation(cell, node)
-        values = dict(origin)
-        for name in cell.inputs:
+        values = cell.levels(dict(origin))
+        for name in cell.input_pins:
             lines.append(f"alter v{name.lower()} dc={values[name] * corner.vdd:g}")
         if pin is None:
             lines.append("op")
@@ -296,7 +300,7 @@ def leakage_deck(cell, corner, netlist):
         for output in cell.outputs:
             lines.append(f"let level_{number}_{output.lower()} = v({output.lower()}){index}")
             lines.append(f"print level_{number}_{output.lower()}")
-        for pin in cell.inputs:
+        for pin in cell.input_pins:
             lines.append(f"let pin_{number}_{pin.lower()} = i(v{pin.lower()}){index}")
             lines.append(f"print pin_{number}_{pin.lower()}")
     lines += ["quit", ".endc", ".end"]
@@ -304,8 +308,9 @@ def leakage_deck(cell, corner, netlist):
 
 
 def input_sources(cell, node, vdd, pin, at, ramp, target=None):
-    """PWL points in ns of each input: from a set state, one edge at 0.1 ns into node where it is held,
-    then pin's ramp from at to target (by default the other rail)."""
+    """PWL points in ns of each input pin: from a set state, one edge at 0.1 ns into node where it is held,
+    then pin's ramp from at to target (by default the other rail). A complement takes its true input's
+    time points and the other rail."""
     origin, prepare = preparation(cell, node)
     values = dict(origin)
     found = {}
@@ -317,8 +322,14 @@ def input_sources(cell, node, vdd, pin, at, ramp, target=None):
             level = vdd - level
         if name == pin:
             points += [(at, level), (at + ramp, vdd - level if target is None else target)]
-        found[name] = " ".join(f"{time:.6g}n {value:.6g}" for time, value in points)
-    return found
+        found[name] = points
+    texts = {}
+    for name in cell.input_pins:
+        points = found[cell.true_pin(name)]
+        if name in cell.pairs:
+            points = [(time, vdd - value) for time, value in points]
+        texts[name] = " ".join(f"{time:.6g}n {value:.6g}" for time, value in points)
+    return texts
 
 
 # a held state is set up this long before a pulse, and judged this long after it
@@ -342,7 +353,7 @@ def pulse_deck(cell, corner, netlist, slews=SLEWS, load=LOADS[0]):
     lines.append(f"vdd vdd 0 {corner.vdd:g}")
     # each input is two sources in series, so that a pulse's return edge may
     # start before its first edge ends
-    for pin in cell.inputs:
+    for pin in cell.input_pins:
         lines.append(f"v{pin.lower()} {pin.lower()} {pin.lower()}_back pwl(0 0 1 0)")
         lines.append(f"v{pin.lower()}_back {pin.lower()}_back 0 pwl(0 0 1 0)")
     for output in cell.outputs:
@@ -384,8 +395,10 @@ def pulse_search(cell, corner, number, pin, slew, node):
         "set ends = \"$&ends\"",
         "set judged = \"$&judged\"",
         f"alter @v{pin.lower()}_back[pwl] = [ 0 0 $returns 0 $returned {away:g} ]",
-        f"tran {tmax:.6g} $ends 0 {tmax:.6g}",
     ]
+    trial += [f"alter @v{complement.lower()}_back[pwl] = [ 0 0 $returns 0 $returned {-away:g} ]"
+              for complement in cell.complements(pin)]
+    trial.append(f"tran {tmax:.6g} $ends 0 {tmax:.6g}")
     trial += [f"meas tran v_{output.lower()} find v({output.lower()}) at=$judged" for output in cell.outputs]
     trial.append(f"let works = {' and '.join(checks)}")
 
@@ -426,7 +439,7 @@ def input_energy_deck(cell, corner, netlist, slews=SLEWS, load=LOADS[0]):
     connections = ["0" if port == "VSS" else port.lower() for port in cell.ports]
     lines.append(f"xc {' '.join(connections)} {cell.name}")
     lines.append(f"vdd vdd 0 {corner.vdd:g}")
-    for pin in cell.inputs:
+    for pin in cell.input_pins:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)")
     for output in cell.outputs:
         lines.append(f"cl_{output.lower()} {output.lower()} 0 {load:g}p")

@@ -154,7 +154,7 @@ def cell_group(result):
             lines.append("      }")
         lines.append("    }")
 
-    for pin in cell.inputs:
+    for pin in cell.input_pins:
         capacitance = result.capacitance[pin]
         lines += [f"    pin ({pin}) {{",
                   "      direction : input;",

@@ -96,6 +96,7 @@ class Edge:
     energy: float        # pJ from the supply over the window, leakage included
     charge: float        # pC into the switching input over the window
     span: float          # ns over which energy and charge are taken
+    charges: dict = dataclasses.field(default_factory=dict)   # complement -> pC into it over the window
 
 
 def edges(cell, corner, plan, points, slews=deck.SLEWS, loads=deck.LOADS, source="deck", settled=None):
@@ -157,8 +158,10 @@ def point_edges(cell, corner, plan, values, slew_index, load_index, slews, loads
             transition[output] = abs(times[80] - times[20])
         energy = -take(values, f"e_{tag}", where) * vdd * 1e12
         charge = -take(values, f"q_{tag}", where) * 1e12
+        charges = {complement: -take(values, f"q_{tag}_{complement.lower()}", where) * 1e12
+                   for complement in cell.complements(window.pin)}
         found.append(Edge(window, slew_index, load_index, delay, transition, energy, charge,
-                          width - deck.END_NS))
+                          width - deck.END_NS, charges))
     return found
 
 
@@ -262,7 +265,7 @@ def read_leakage(text, cell, corner, states, source="ngspice output"):
                                    f"{boolean.when(state)}, more than {SWING:.0%} from its rail: the cell "
                                    f"loses swing, and char writes no Liberty for a reduced swing")
             levels[output] = level
-        inputs = {pin: -take(values, f"pin_{index}_{pin.lower()}", source) for pin in cell.inputs}
+        inputs = {pin: -take(values, f"pin_{index}_{pin.lower()}", source) for pin in cell.input_pins}
         found.append(Leakage(state, power * 1e12, supply * 1e12, levels, inputs))
     return found
 

@@ -47,9 +47,10 @@ def render(results, command):
         cell = result.cell
         rows = []
         for state in result.leakage:
-            inputs = sum(state.inputs[pin] * state.state[pin] * result.corner.vdd for pin in cell.inputs)
+            levels = cell.levels(state.state)
+            inputs = sum(state.inputs[pin] * levels[pin] * result.corner.vdd for pin in cell.input_pins)
             rows.append([boolean.when(state.state), f"{state.supply / 1e3:.3f}", f"{inputs * 1e9:.1f}"]
-                        + [f"{state.inputs[pin] * 1e6:.3f}" for pin in cell.inputs])
+                        + [f"{state.inputs[pin] * 1e6:.3f}" for pin in cell.input_pins])
         lines += table(f"{cell.name} at {result.corner.name}: power at rest in nW, current into each input "
-                       f"in uA", ["state", "VDD", "inputs"] + list(cell.inputs), rows)
+                       f"in uA", ["state", "VDD", "inputs"] + cell.input_pins, rows)
     return "\n".join(lines)

@@ -9,6 +9,12 @@ from char import deck
 PULSE_MARGIN = 1.1
 
 DELAY_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+OPPOSITE = {"rise": "fall", "fall": "rise", "positive_unate": "negative_unate", "negative_unate": "positive_unate",
+            "non_unate": "non_unate"}
+
+# a complement pin repeats the arcs and output internal power of its true input, with the opposite sense;
+# False leaves them out and keeps the complement's capacitance
+COMPLEMENT_ARCS = True
 
 
 class ResultError(Exception):
@@ -79,7 +85,7 @@ class CellResult:
             if len(found) != len(slews) * len(loads):
                 raise ResultError(f"{cell.name}: {pin} {kind} in {dict(side)} has {len(found)} "
                                   f"of {len(slews) * len(loads)} index points")
-        self.capacitance = {pin: self.pin_capacitance(pin) for pin in cell.inputs}
+        self.capacitance = {pin: self.pin_capacitance(pin) for pin in cell.input_pins}
         self.pulses = self.pulse_widths(pulses)
         self.quiet = list(quiet)
         expected = len(deck.quiet_events(cell)) * len(slews)
@@ -104,23 +110,28 @@ class CellResult:
                 moves[dict(event.switching)[output]] = self.event(pin, side, event.kind)
             yield side, arc.sense, moves
 
+    def related_pins(self):
+        return self.cell.input_pins if COMPLEMENT_ARCS else self.cell.inputs
+
     def arcs(self, output, pin):
-        """Arcs from pin to output, one for each side; an arc holds only the edges that its side allows."""
+        """Arcs from pin to output, one for each side; an arc holds only the edges that its side allows.
+        A complement's arcs are its true input's edges, where both rails cross 50% at one time."""
+        true = self.cell.true_pin(pin)
         found = []
-        for side, sense, moves in self.sensitised(pin, output):
+        for side, sense, moves in self.sensitised(true, output):
             tables = {}
             for direction, edges in moves.items():
                 if edges:
                     delay, transition = DELAY_TABLES[direction]
                     tables[delay] = grid(edges, "delay", output, self.slews, self.loads)
                     tables[transition] = grid(edges, "transition", output, self.slews, self.loads)
-            found.append(Timing(pin, side, sense, tables))
+            found.append(Timing(pin, side, sense if pin == true else OPPOSITE[sense], tables))
         return found
 
     def timing(self, output):
         """Each pin's arcs, one for each side, then one that holds the slowest side at every point."""
         found = []
-        for pin in self.cell.inputs:
+        for pin in self.related_pins():
             arcs = self.arcs(output, pin)
             if not arcs:
                 continue
@@ -153,10 +164,12 @@ class CellResult:
         return rows
 
     def power(self, output):
+        """Internal power of each related pin and side, then their mean; a complement repeats its true input's
+        tables, since the one edge moves both rails."""
         found = []
-        for pin in self.cell.inputs:
+        for pin in self.related_pins():
             groups = []
-            for side, _, moves in self.sensitised(pin, output):
+            for side, _, moves in self.sensitised(self.cell.true_pin(pin), output):
                 tables = {f"{direction}_power": self.internal(edges) for direction, edges in moves.items() if edges}
                 groups.append(Power(pin, side, tables))
             if groups:
@@ -205,17 +218,23 @@ class CellResult:
 
     def pin_capacitance(self, pin):
         """Charge over swing at the fastest slew and smallest load, less the steady input current; the
-        ranges span every side and load."""
+        ranges span every side and load. A complement's charge is that of its own source, on the edges of
+        its true input that move it the same way."""
         vdd = self.corner.vdd
+        true = self.cell.true_pin(pin)
         figures = {}
         for kind in ("rise", "fall"):
             values = {}
             for (name, _, edge_kind), edges in self.events.items():
-                if name != pin or edge_kind != kind:
+                if name != true or edge_kind != (kind if pin == true else OPPOSITE[kind]):
                     continue
                 for edge in edges:
                     if edge.slew == 0:
-                        charge = edge.charge - self.steady_charge(edge, pin)
+                        moved = edge.charge if pin == true else edge.charges.get(pin)
+                        if moved is None:
+                            raise ResultError(f"{self.cell.name}: no charge of {pin} was measured on the "
+                                              f"{edge_kind} of {true}")
+                        charge = moved - self.steady_charge(edge, pin)
                         values.setdefault(edge.load, []).append(abs(charge) / vdd)
             if not values:
                 raise ResultError(f"{self.cell.name}: no {kind} of {pin} was measured")

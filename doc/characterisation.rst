@@ -134,6 +134,29 @@ An input that reaches an output through a pass device charges that output's load
 
 ``make lib`` also writes build/lib/gefacmp_levels.rst, which ``make views`` copies to doc/gefacmp_levels.rst and ``[[rebuilt]]`` holds to a fresh build. It gives the lowest settled high and the highest settled low of every output of every cell at every corner, and for each cell with pass outputs the power at rest of every node from the supply and from the inputs, with the current into each input pin.
 
+Dual-rail inputs
+----------------
+
+A cell with complementary inputs lists every input pin in ``inputs`` and names each complement with its true input in ``[pairs]``. Its functions are written in the true inputs.
+
+.. code-block:: toml
+
+   inputs = ["A", "A_N", "B", "B_N", "CI", "CI_N"]
+   outputs = ["S", "S_N", "CO", "CO_N"]
+
+   [pairs]
+   A_N = "A"
+   B_N = "B"
+   CI_N = "CI"
+
+Only code words are applied, so the walk, the nodes, the leakage states and every ``when`` run over the true inputs: three pairs give 8 states and 24 edges. Each complement has a source of its own, which in every deck is the exact complement of its true input's source, with the same time points and the other rail. Both rails of a pair therefore ramp together with the same ramp and cross 50% at the same time. A pair that names an output or no input of the cell, a pin paired twice and a pin paired with itself each stop ``make lib``, and so does a ``[state]`` with pairs, because the leakage deck sweeps a single source into a held state.
+
+Each window measures the charge of both rails of the input that moves. The capacitance of a pin is the charge of its own source over the supply while its pair switches with it, less the steady current of that source at rest, and the rise of a complement is taken on the fall of its true input. The ranges span every side state and load at the fastest slew, as for every input pin.
+
+The arcs of a complement hold the tables of its true input's edges with the opposite sense, since both rails move in the one simulated edge and share its 50% point, so a positive_unate arc from A is negative_unate from A_N. The internal power of an output repeats the tables of the true input for its complement, because the supply energy of that edge cannot be split between the rails, and a power tool that weights related pins by their activity still gives the edge's energy once per output edge. The energy of an edge that moves no output is given at the true input alone, so that a pair's edge is not counted twice by a tool that adds input pin energy per toggle. ``COMPLEMENT_ARCS`` in char/results.py leaves out the arcs and output internal power of every complement when it is set to False, and their capacitance stays. The Verilog view gives a specify path for every arc that the Liberty holds, from either rail.
+
+tests/cases/char/cpl_xor.spice is a dual-rail CPL XOR whose A and A_N reach the internal nodes through pass devices, with wider devices on A_N. Its charges at tt_1p20V_27C agree with a second simulation (tests/cases/char/cpl_xor_charge.sp, Gear with reltol=1e-4 and a 2 ps step limit) within 3% for both rails, both edges and both side states, at 1 fF and 300 fF. The rails differ by more than 10% and the rise and fall of each rail by more than 50%, so a swapped rail or edge fails the test.
+
 Accuracy
 --------
 

@@ -20,7 +20,8 @@ def simulate(folder, case, netlist, names):
     deck = (ROOT / "tests" / "cases" / "char" / case).read_text()
     deck = deck.format(models=KIT / "models" / "cornerMOSlv.lib", netlist=netlist)
     (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("".join(f"osdi {KIT / 'osdi' / name}\n" for name in ("psp103.osdi",)))
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {KIT / 'osdi' / name}\n"
+                                                                       for name in ("psp103.osdi",)))
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout[-2000:]
     figures = dict(re.findall(rf"^({'|'.join(names)})\s*=\s*(\S+)", run.stdout, re.M))

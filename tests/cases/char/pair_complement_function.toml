@@ -1,0 +1,9 @@
+inputs = ["A", "A_N", "B", "B_N"]
+outputs = ["Y"]
+
+[pairs]
+A_N = "A"
+B_N = "B"
+
+[function]
+Y = "A & !B_N"

@@ -1,0 +1,8 @@
+inputs = ["A", "A_N"]
+outputs = ["Y"]
+
+[pairs]
+A_N = "Y"
+
+[function]
+Y = "A"

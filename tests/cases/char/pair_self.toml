@@ -1,0 +1,8 @@
+inputs = ["A", "B"]
+outputs = ["Y"]
+
+[pairs]
+A = "A"
+
+[function]
+Y = "A & B"
