@@ -84,3 +84,16 @@ The transmission gate's column is cut in the channel, H above and HBAR below, an
 The restorers are 0.15 um wide, with the strip widened to 0.30 um at each contact 0.07 um from the gate, as the kit's device generator draws a narrow device. Their gates join in poly below the strip and reach VDD through a poly riser at the right side of the cell and a Metal1 strap to the rail. The pass pMOS of the XOR pair, the carry mux and the transmission gate are 1.0 um wide on a strip from 2.30 to 3.30 um, and CI to CO runs through MP6 between two adjacent contacts, so that the rippling carry crosses the cell on one 0.51 um pitch.
 
 H and HBAR carry labels of their own, and the planted fault pt12_hbar_cut cuts the Metal1 bar of HBAR above its Metal2 branch.
+
+CPL adder
+---------
+
+gefacmp_fa_cpl_1 is 24 sites wide and is drawn carry first. Its N devices stand in four strips, with the gate nets between the contacts:
+
+``A |B| HN |B_N| A_N |B| H |B_N| A |HN| CXN |H| CI``, ``CO |CX| VSS |CXN| CO_N``, ``A_N |HN| CX |H| CI_N |H| SXN |HN| CI |H| SX |HN| CI_N`` and ``S |SX| VSS |SXN| S_N``
+
+The carry inverters stand between the two carry pass pairs, so that CXN (in the first strip) and CX (in the third) each lie beside their own inverter. The carry keepers ``CXN |CX| VDD |CXN| CX`` stand over the carry inverters on the same two poly columns, with each keeper's drain on the side of its own node. The inverters' P devices, ``VDD |CX| CO`` and ``CO_N |CXN| VDD``, stand beside the keepers and take their gates from the keeper columns through short poly branches below the P strips. CX and CXN therefore run about 2 um each on Metal1. The H keepers ``HN |H| VDD |HN| H`` stand over two pass gates of the third strip on the same columns. The sum keepers ``SX |SXN| VDD |SX| SXN`` stand clear of the N columns, with P-only gates, and the sum inverters are whole columns.
+
+The keepers are 0.15 um wide and 0.15 um long. Their strip is widened to 0.30 um at each contact, 0.07 um from the gate, so that a contact stands 0.295 um from a keeper's gate centre against 0.255 um beside a minimum gate. The N devices are 0.66 um wide on a strip from 0.48 to 1.14 um, except the carry inverters, which are 0.90 um wide, and the inverters' P devices are 0.40 um.
+
+Four Metal1 rows cross the channel at 1.42, 1.79, 2.16 and 2.64 um. H and HN take the lower two and reach every pass gate from there. The upper two carry B and B_N over the first strip, CXN and CX over the carry devices, and SX and SXN over the sum devices, each with its keeper and inverter gates. Every drain that leaves its strip rises on Metal2 to its row or to the P contact above it, so that no Metal1 bar crosses a row. Two keeper drains and one sum keeper drain reach the row below them on Metal1. A and CI are joined on Metal1 over their N strips at the height of the upper contacts, whose neighbours use the lower contacts only. A_N and CI_N are joined on Metal2 over the VSS rail, 0.105 um inside the cell so that a flipped copy below keeps the Metal2 space. S_N is a Metal1 bar at the right. S, CO and CO_N rise on Metal2, CO and CO_N across to their P devices beside the keepers.
