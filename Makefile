@@ -44,16 +44,24 @@ lef: check-env
 	  echo "lef $$cell"; \
 	done
 
+# The router's design checks spend nearly half of this step in malloc and
+# free. A larger glibc thread cache takes a fifth off its time.
 pins:
+	@command -v openroad >/dev/null || { echo "openroad is not installed" >&2; exit 1; }
 	@mkdir -p $(BUILD)/log
-	@GEFACMP_LEFS="$(foreach cell,$(CELLS),lef/$(cell).lef)" openroad -threads $(THREADS) -exit -no_init \
+	@rm -f $(BUILD)/log/pins.log
+	@GLIBC_TUNABLES=glibc.malloc.tcache_count=65535:glibc.malloc.tcache_max=65536 \
+	  GEFACMP_LEFS="$(foreach cell,$(CELLS),lef/$(cell).lef)" openroad -threads $(THREADS) -exit -no_init \
 	  -log $(BUILD)/log/pins.log layout/pin_access.tcl > /dev/null 2>&1; \
 	  status=$$?; \
 	  grep -E "^pin access|ERROR|^Error" $(BUILD)/log/pins.log; \
 	  exit $$status
 
+# the kit cells that the chain tests set beside the CPL adder
+KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21oi_1
+
 extract:
-	signoff extract $(CONFIG) $(CELLS)
+	signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS)
 
 # every cell goes into each corner's Liberty, so lib ignores CELL
 lib:

@@ -29,11 +29,11 @@ Findings
    * - DR-4
      - Pass cells lose swing on both sides, so slews, arcs and binding swing rows cannot be met.
      - Both levels are measured in every state and corner. Reduced-swing cells state ``levels`` and go into a second Liberty file per corner.
-     - ``make lib`` takes each output's level at rest in every node from an operating point and stops on a level further than 10% of VDD from its rail (tests/test_char_measure.py holds both sides of the limit); every window must then end within 2% of VDD of that level. It writes the lowest settled high and highest settled low of every output at every corner to doc/gefacmp_levels.rst, which ``[[rebuilt]]`` of signoff run holds to a fresh build. gefacmp_fa_pt12_1 keeps its swing at all six corners with ideal drivers: its lowest high is 92.6% of VDD (S at tt_1p20V_m40C) and its highest low 0.02%, so it needs neither ``levels`` nor the second Liberty file, and the ``logic`` check finds every output within 10% of its rail. tests/test_char_sim.py holds CO's high at ss_1p08V_m40C (94.6%) to a second simulation within 0.05% of VDD. Inside a chain it loses its carry high: with A high and B low at every bit, a rising carry driven by two inverters of inv_1 size through five extracted cells stands at 72%, 52% and 6% of VDD after one, two and three at tt_1p20V_27C, because every carry restorer draws its current through the pass devices and the driver ahead of it. tests/test_char_sim.py holds this as a listed miss (an expected failure that CI reports), and ``release:cell:gefacmp_fa_pt12_1`` names it; the 5-bit bench is to judge it with ``gefacmp:spec:pt12_errors``. The bench and the 9T adder are not built yet: ``release:bench:rca5``, ``release:cell:gefacmp_fa_pt9_1``. The mirror adder restores both levels: the ``logic`` check of signoff run finds its outputs within 10% of a rail at all six corners, and ``make lib`` stops unless every output ends every window within 2% of its rail at every index point and corner (tests/test_char_measure.py holds the limit from both sides).
+     - ``make lib`` takes each output's level at rest in every node from an operating point and stops on a level further than 10% of VDD from its rail (tests/test_char_measure.py holds both sides of the limit); every window must then end within 2% of VDD of that level. It writes the lowest settled high and highest settled low of every output at every corner to doc/gefacmp_levels.rst, which ``[[rebuilt]]`` of signoff run holds to a fresh build. gefacmp_fa_pt12_1 keeps its swing at all six corners with ideal drivers: its lowest high is 92.6% of VDD (S at tt_1p20V_m40C) and its highest low 0.02%, so it needs neither ``levels`` nor the second Liberty file, and the ``logic`` check finds every output within 10% of its rail. tests/test_char_sim.py holds CO's high at ss_1p08V_m40C (94.6%) to a second simulation within 0.05% of VDD. Inside a chain it loses its carry high: with A high and B low at every bit, a rising carry driven by two inverters of inv_1 size through five extracted cells stands at 72%, 52% and 6% of VDD after one, two and three at tt_1p20V_27C, because every carry restorer draws its current through the pass devices and the driver ahead of it. tests/test_char_sim.py holds this as a listed miss (an expected failure that CI reports), and ``release:cell:gefacmp_fa_pt12_1`` names it; the 5-bit bench is to judge it with ``gefacmp:spec:pt12_errors``. The bench and the 9T adder are not built yet: ``release:bench:rca5``, ``release:cell:gefacmp_fa_pt9_1``. gefacmp_fa_cpl_1 restores every output through an inverter: the ``logic`` check of signoff run, with the cell's ``legal`` rail pairs, finds its outputs within 10% of a rail at all six corners, and doc/gefacmp_levels.rst gives 0.00% and 100.00% of VDD for S, S_N, CO and CO_N in every state at every corner, so it needs neither ``levels`` nor the second Liberty file. The mirror adder restores both levels: the ``logic`` check of signoff run finds its outputs within 10% of a rail at all six corners, and ``make lib`` stops unless every output ends every window within 2% of its rail at every index point and corner (tests/test_char_measure.py holds the limit from both sides).
    * - DR-5
      - Input capacitance of a pass-through pin was taken at the largest load.
      - ``capacitance`` is measured under the conditions of signoff's capacitance deck, with both extremes in the ranges.
-     - For the mirror adder, whose inputs reach only gates, the ``arcs`` check of signoff run finds each pin's capacitance within its factor of charge over swing at all six corners, and the ranges span every side state and load (tests/test_char_results.py). Every input of gefacmp_fa_pt12_1 reaches an output through a pass device. Its ``capacitance`` is taken at the fastest slew and 1 fF, the conditions of signoff's own decks, less the steady current that the restorers draw through the pin, and the ``arcs`` check finds it within its factor at all six corners (A at tt_1p20V_27C: 5.38 fF written, 0.04 to 9.17 fF in signoff's runs). The ranges hold the charge at every side and load of the index, up to 178 fF for A rising into 0.18 pF at ss_1p08V_m40C. tests/test_char_results.py holds the steady-current correction to a hand calculation.
+     - For the mirror adder, whose inputs reach only gates, the ``arcs`` check of signoff run finds each pin's capacitance within its factor of charge over swing at all six corners, and the ranges span every side state and load (tests/test_char_results.py). Every input of gefacmp_fa_pt12_1 reaches an output through a pass device. Its ``capacitance`` is taken at the fastest slew and 1 fF, the conditions of signoff's own decks, less the steady current that the restorers draw through the pin, and the ``arcs`` check finds it within its factor at all six corners (A at tt_1p20V_27C: 5.38 fF written, 0.04 to 9.17 fF in signoff's runs). The ranges hold the charge at every side and load of the index, up to 178 fF for A rising into 0.18 pF at ss_1p08V_m40C. tests/test_char_results.py holds the steady-current correction to a hand calculation. A, A_N, CI and CI_N of gefacmp_fa_cpl_1 reach internal nodes through pass devices, but its outputs are restored, so their charge moves with the side state more than with the load. Each rail's ``capacitance`` is the charge of its own source with its pair switched as one, at signoff's conditions, and the ranges cover every side state and all seven loads (A at tt_1p20V_27C: 12.1 fF, rising 6.8 to 9.2 fF and falling 13.7 to 20.4 fF). The ``arcs`` check finds every pin within its factor at all six corners. tests/test_char_pairs_sim.py holds the pair-driven charge of a dual-rail test cell to a second simulation at 1 fF and 300 fF, and tests/test_char_sim.py holds the CPL adder's carry arc and pin capacitance to a deck of its own.
    * - DR-6
      - The benches ran the 155 C and supply rows at every corner and overran the budget.
      - One rca5 deck per corner holds every chain. The 155 C rows run at the typical corner, vmin at the typical corner and 27 C.
