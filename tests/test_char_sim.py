@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from char import liberty
+from char import liberty, results
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "extracted" / "gefacmp_fa_mirror_1.spice"
@@ -110,3 +110,114 @@ def chain(tmp_path_factory):
 @pytest.mark.xfail(strict=True, reason="finding: the 12T adder's carry high collapses along a propagate chain")
 def test_a_propagate_chain_keeps_its_carry_high(chain):
     assert chain["carry_5"] > 0.9
+
+
+CPL = ROOT / "build" / "extracted" / "gefacmp_fa_cpl_1.spice"
+
+# copies of the CPL adder whose CI and CI_N switch together at the fastest slew, by side state and load
+CPL_COPIES = {2: ("A&!B", 0.001), 3: ("!A&B", 0.001), 4: ("!A&!B", 0.001), 5: ("A&B", 0.001),
+              6: ("A&!B", 0.3), 7: ("!A&B", 0.3), 8: ("!A&!B", 0.3), 9: ("A&B", 0.3)}
+CPL_FIGURES = ["delay_rise", "delay_fall", "delay_n_rise", "delay_n_fall", "leakage"]
+CPL_FIGURES += [f"{pin}_{copy}_{edge}" for pin in ("ci", "cin") for copy in CPL_COPIES for edge in ("rise", "fall")]
+
+
+@pytest.fixture(scope="module")
+def cpl(tmp_path_factory):
+    """The CPL adder in a deck of its own at tt_1p20V_27C, with a 2 ps step limit and reltol=1e-4."""
+    return simulate(tmp_path_factory.mktemp("cpl"), "cpl_carry.sp", CPL, CPL_FIGURES)
+
+
+def cpl_cell():
+    return liberty.parse(TYPICAL.read_text()).one("cell", "gefacmp_fa_cpl_1")
+
+
+def test_cpl_carry_delay_agrees_with_a_second_simulation(cpl):
+    arcs = {arc.attributes["related_pin"]: arc for arc in cpl_cell().one("pin", "CO").find("timing")
+            if arc.attributes.get("when") == "A&!B"}
+    carry = arcs["CI"]
+    assert carry.attributes["timing_sense"] == "positive_unate"
+    simulated_rise, simulated_fall = cpl["delay_rise"] * 1e9, cpl["delay_fall"] * 1e9
+    assert carry.one("cell_rise").values()[1][1] == pytest.approx(simulated_rise, rel=0.02)
+    assert carry.one("cell_fall").values()[1][1] == pytest.approx(simulated_fall, rel=0.02)
+    # the two edges differ by more than the tolerance, so a swapped edge would fail
+    assert abs(simulated_rise - simulated_fall) > 0.04 * simulated_rise
+
+    if not results.COMPLEMENT_ARCS:
+        assert "CI_N" not in arcs
+        return
+    # CO rises as CI_N falls, and both rails cross 50% at one time
+    assert "CI_N" in arcs
+    complement = arcs["CI_N"]
+    assert complement.attributes["timing_sense"] == "negative_unate"
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert complement.one(name).values() == carry.one(name).values()
+    assert complement.one("cell_rise").values()[1][1] == pytest.approx(cpl["delay_n_rise"] * 1e9, rel=0.02)
+    assert complement.one("cell_fall").values()[1][1] == pytest.approx(cpl["delay_n_fall"] * 1e9, rel=0.02)
+
+
+def own_charge(cpl, pin, copy, edge):
+    """Charge over swing in fF of a rail's own source on an edge of the pair, its steady current taken off."""
+    return abs(cpl[f"{'ci' if pin == 'CI' else 'cin'}_{copy}_{edge}"]) / 1.2 * 1e15
+
+
+@pytest.mark.parametrize("pin", ["CI", "CI_N"])
+def test_cpl_pair_driven_capacitance_agrees_with_a_second_simulation(cpl, pin):
+    # char's rise_capacitance and fall_capacitance are the mean over the four side states of the pin's own
+    # source at 0.0186 ns and 1 fF, so that mean of copies 2 to 5 is compared; CI_N rises as CI falls
+    written = cpl_cell().one("pin", pin).attributes
+    other = "CI_N" if pin == "CI" else "CI"
+    edges = {"rise": "rise", "fall": "fall"} if pin == "CI" else {"rise": "fall", "fall": "rise"}
+    means = {}
+    for kind, edge in edges.items():
+        light = [own_charge(cpl, pin, copy, edge) for copy in (2, 3, 4, 5)]
+        every = [own_charge(cpl, pin, copy, edge) for copy in CPL_COPIES]
+        means[kind] = sum(light) / len(light)
+        assert float(written[f"{kind}_capacitance"]) * 1e3 == pytest.approx(means[kind], rel=0.03)
+
+        # A&!B at both loads lies in the range, which spans less than 1.88 to 1, so that a range or
+        # figure off by a factor of 2 fails
+        low, high = (float(value) * 1e3 for value in written[f"{kind}_capacitance_range"])
+        assert 1.03 * high < 2 * 0.97 * low
+        for copy in (2, 6):
+            assert 0.97 * low < own_charge(cpl, pin, copy, edge) < 1.03 * high
+        assert low == pytest.approx(min(every), rel=0.03)
+        assert high == pytest.approx(max(every), rel=0.03)
+
+        # the complement's charge on the same edge is over a quarter of the pin's own, so a figure with both
+        # rails in would fail
+        for copy in (2, 3, 4, 5):
+            assert own_charge(cpl, other, copy, edge) > 0.25 * own_charge(cpl, pin, copy, edge)
+    assert float(written["capacitance"]) * 1e3 == pytest.approx((means["rise"] + means["fall"]) / 2, rel=0.03)
+
+
+def test_cpl_leakage_agrees_with_a_second_simulation(cpl):
+    states = {group.attributes["when"]: float(group.attributes["value"])
+              for group in cpl_cell().find("leakage_power")}
+    assert states["A&!B&CI"] == pytest.approx(cpl["leakage"] * 1e12, rel=0.01)
+    # the state that CI low gives differs by more than the tolerance, so a wrong state would fail
+    assert abs(states["A&!B&!CI"] - states["A&!B&CI"]) > 0.02 * states["A&!B&CI"]
+
+
+def test_cpl_figures_fail_on_a_missing_netlist(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="is missing"):
+        simulate(tmp_path, "cpl_carry.sp", tmp_path / "gefacmp_fa_cpl_1.spice", CPL_FIGURES)
+
+
+def test_cpl_figures_fail_on_a_netlist_without_the_cell(tmp_path):
+    netlist = tmp_path / "gefacmp_fa_cpl_1.spice"
+    netlist.write_text("* gefacmp_fa_cpl_1, truncated\n.subckt gefacmp_fa_cpl_1 A A_N B\n")
+    with pytest.raises(AssertionError):
+        simulate(tmp_path, "cpl_carry.sp", netlist, CPL_FIGURES)
+
+
+@pytest.mark.parametrize("output, error", [
+    ("delay_rise = 2.691000e-10\n", AssertionError),
+    ("".join(f"{name} = 1.0e-15\n" for name in CPL_FIGURES).replace("leakage = 1.0e-15", "leakage = 3.08e-1O"),
+     ValueError),
+], ids=["truncated", "unparsed"])
+def test_cpl_figures_fail_on_garbled_output(tmp_path, monkeypatch, output, error):
+    netlist = tmp_path / "gefacmp_fa_cpl_1.spice"
+    netlist.write_text("* stands in for the extracted netlist\n")
+    monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, output, ""))
+    with pytest.raises(error):
+        simulate(tmp_path, "cpl_carry.sp", netlist, CPL_FIGURES)
