@@ -194,6 +194,8 @@ The errors above 0.1% of delay all fall on the fastest outputs, at the lightest 
 
 tests/test_char_sim.py holds one delay and one leakage figure of the committed typical Liberty against a second simulation of its own deck (tests/cases/char/mirror_carry.sp, Gear with reltol=1e-4 and a 2 ps step limit). CI to CO of the mirror adder with A high and B low, at 0.0966 ns and 0.0234 pF, must agree within 2%, which is less than half the 9% between the rising and falling edges, and the leakage with A and CI high within 1%.
 
+The same file holds gefacmp_fa_cpl_1 to tests/cases/char/cpl_carry.sp, with the same settings, at tt_1p20V_27C. CI to CO with A high and B low, at 0.0966 ns and 0.0234 pF, agrees within 2% on both edges (0.2690 ns rising and 0.1971 ns falling in the Liberty, 0.2691 ns and 0.1969 ns in the deck), and the arc from CI_N holds the same tables with the opposite sense. The pair-driven charge of CI and CI_N, at the fastest slew in every side state and at 1 fF and 300 fF, agrees within 3% with the Liberty's capacitance and its ranges (CI 9.77 fF against 9.80 fF), and the leakage with A high, B low and CI high within 1%.
+
 Run time
 --------
 
