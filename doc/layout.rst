@@ -94,6 +94,6 @@ gefacmp_fa_cpl_1 is 24 sites wide and is drawn carry first. Its N devices stand 
 
 The carry inverters stand between the two carry pass pairs, so that CXN (in the first strip) and CX (in the third) each lie beside their own inverter. The carry keepers ``CXN |CX| VDD |CXN| CX`` stand over the carry inverters on the same two poly columns, with each keeper's drain on the side of its own node. The inverters' P devices, ``VDD |CX| CO`` and ``CO_N |CXN| VDD``, stand beside the keepers and take their gates from the keeper columns through short poly branches below the P strips. CX and CXN therefore run about 2 um each on Metal1. The H keepers ``HN |H| VDD |HN| H`` stand over two pass gates of the third strip on the same columns. The sum keepers ``SX |SXN| VDD |SX| SXN`` stand clear of the N columns, with P-only gates, and the sum inverters are whole columns.
 
-The keepers are 0.15 um wide and 0.15 um long. Their strip is widened to 0.30 um at each contact, 0.07 um from the gate, so that a contact stands 0.295 um from a keeper's gate centre against 0.255 um beside a minimum gate. The N devices are 0.66 um wide on a strip from 0.48 to 1.14 um, except the carry inverters, which are 0.90 um wide, and the inverters' P devices are 0.40 um. The sizes were chosen on the five-bit chain of tests/test_cpl_chain.py with the extracted cell, by one-off runs that CI does not repeat, in which only the device sizes of the netlist were changed. Against the sizes drawn, a carry inverter N device of 0.66 um was 6% slower at tt_1p20V_27C and ss_1p08V_m40C, 1.20 um 2% faster for 3% more energy, an inverter P device of 0.30 um 2 to 5% slower, and keepers of 0.18 um 8% slower, so that the sizes drawn gave the lowest product of chain energy and carry delay among them. As first drawn, with the carry keepers over the third strip and every row about twice as long, the same chain took 192 ps and 339 ps.
+The keepers are 0.15 um wide and 0.15 um long. Their strip is widened to 0.30 um at each contact, 0.07 um from the gate, so that a contact stands 0.295 um from a keeper's gate centre against 0.255 um beside a minimum gate. The N devices are 0.66 um wide on a strip from 0.48 to 1.14 um, except the carry inverters, which are 0.90 um wide, and the inverters' P devices are 0.40 um. The sizes were chosen on the five-bit chain of tests/test_cpl_chain.py with the extracted cell, by one-off runs that CI does not repeat, in which only the device sizes of the netlist were changed. Against the sizes drawn, a carry inverter N device of 0.66 um was 6% slower at tt_1p20V_27C and ss_1p08V_m40C, 1.20 um 2% faster for 3% more energy, an inverter P device of 0.30 um 2 to 5% slower, and keepers of 0.18 um 8% slower, so that the sizes drawn gave the lowest product of chain energy and carry delay among them. As first drawn, with keepers of 0.18 um, carry inverters of 0.66 um, the carry keepers over the third strip and the CXN row about twice as long, the same chain took 192 ps and 339 ps.
 
 Four Metal1 rows cross the channel at 1.42, 1.79, 2.16 and 2.64 um. H and HN take the lower two and reach every pass gate from there. The upper two carry B and B_N over the first strip, CXN and CX over the carry devices, and SX and SXN over the sum devices, each with its keeper and inverter gates. Every drain that leaves its strip rises on Metal2 to its row or to the P contact above it, so that no Metal1 bar crosses a row. Two keeper drains and one sum keeper drain reach the row below them on Metal1. A and CI are joined on Metal1 over their N strips at the height of the upper contacts, whose neighbours use the lower contacts only. A_N and CI_N are joined on Metal2 over the VSS rail, 0.105 um inside the cell so that a flipped copy below keeps the Metal2 space. S_N is a Metal1 bar at the right. S, CO and CO_N rise on Metal2, CO and CO_N across to their P devices beside the keepers.
