@@ -44,13 +44,13 @@ lef: check-env
 	  echo "lef $$cell"; \
 	done
 
-# The router's design checks spend nearly half of this step in malloc and
-# free. A larger glibc thread cache takes a fifth off its time.
+# the router's design checks spend nearly half of this step in malloc and
+# free, and a larger glibc thread cache takes a fifth off its time
 pins:
 	@command -v openroad >/dev/null || { echo "openroad is not installed" >&2; exit 1; }
 	@mkdir -p $(BUILD)/log
 	@rm -f $(BUILD)/log/pins.log
-	@GLIBC_TUNABLES=glibc.malloc.tcache_count=65535:glibc.malloc.tcache_max=65536 \
+	@GLIBC_TUNABLES=glibc.malloc.tcache_count=65535 \
 	  GEFACMP_LEFS="$(foreach cell,$(CELLS),lef/$(cell).lef)" openroad -threads $(THREADS) -exit -no_init \
 	  -log $(BUILD)/log/pins.log layout/pin_access.tcl > /dev/null 2>&1; \
 	  status=$$?; \
