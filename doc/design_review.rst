@@ -81,7 +81,7 @@ Findings
    * - DR-17
      - The budget took a cell's drawn checks from a throwaway inverter and had no line for pin access.
      - The budget is redone from the first cell's measured CI with a line for pin access, which is made cheaper without dropping an offset or orientation.
-     - CI prints each step's wall time. On a clean clone on 2 cores, ``make pins`` took 52 s for the mirror adder alone, 58 s once the two C-elements joined it in the same OpenROAD run, and 92 s with the 12T adder as well, with every pin accessed at seven offsets in four orientations. The whole CI of that change took 789 s. Pin access is not yet made cheaper; the CPL adder's change is to do so.
+     - CI prints each step's wall time. On a clean clone on 2 cores, ``make pins`` took 52 s for the mirror adder alone, 58 s once the two C-elements joined it in the same OpenROAD run, and 92 s with the 12T adder as well, with every pin accessed at seven offsets in four orientations. The whole CI of that change took 789 s. The CPL adder's change made pin access cheaper without dropping an offset or orientation: the router reads copies of the LEF files without the gate poly that Magic writes into each input pin, since every via it tries builds shapes from all that lies near it, and the step raises glibc's thread cache for the allocations that took nearly half of its time. Every chosen access point of the 1176 pins of the five cells and their kit neighbours is the same as before. On 2 cores the step took 44 s for all five cells against 134 s before, and 22 s for the 24-site CPL adder alone against 62 s.
    * - DR-18
      - The resizer may swap or buffer gefacmp cells, so the routed block is not the circuit that the benches simulate, and the 12T bank's restorer current reaches the block's supply.
      - Every gefacmp instance is dont_touch, ``make block`` fails when instances or masters differ from the structural Verilog, and the waiting current is read on the dual-rail part's supply.

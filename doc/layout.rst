@@ -57,7 +57,7 @@ These follow from the kit's rules and the envelope, and every cell keeps them.
      - 0.11, so a contacted pitch of 0.51
      - Cnt.f
 
-Metal1 carries the pins. Each input and output has at least one landing of 0.29 by 0.21 um or more for a Via1, clear of the other nets by 0.18 um, because a Metal1 line of 0.16 um admits no via next to a neighbour at minimum space. ``make pins`` proves this with the router's own pin access at every offset of the 0.42 um Metal2 tracks.
+Metal1 carries the pins. Each input and output has at least one landing of 0.29 by 0.21 um or more for a Via1, clear of the other nets by 0.18 um, because a Metal1 line of 0.16 um admits no via next to a neighbour at minimum space. ``make pins`` proves this with the router's own pin access at every offset of the 0.42 um Metal2 tracks. Before the router runs, the step refuses an obstruction on a metal or cut layer that shares area with a pin shape on the same layer; an obstruction may touch a pin at an edge or a corner.
 
 Mirror adder
 ------------
