@@ -60,7 +60,7 @@ The area is that of the cell boundary, from the `signoff run` of CI, and the str
 | setup | installs the Python packages of requirements.txt |
 | layout | GDS and .mag of each cell in build/gds and build/mag; `make CELL=NAME layout` draws one |
 | lef | LEF of each cell in build/lef |
-| pins | pin access of every committed LEF by OpenROAD's router, at all seven offsets of the 0.42 um Metal2 tracks, in four orientations |
+| pins | pin access of every committed LEF by OpenROAD's router, at all seven offsets of the 0.42 um Metal2 tracks, in four orientations, after refusing any obstruction that shares area with a pin of its own layer |
 | extract | extracted netlists in build/extracted, by `signoff extract`, of every cell and of the kit cells that the chain tests use |
 | lib | Liberty of every cell at each corner in build/lib, from ngspice on the extracted netlists; `THREADS=N` runs N at once |
 | verilog | Verilog of each cell in build/verilog, with specify delays from the typical Liberty |
