@@ -136,6 +136,17 @@ proc land {x y} {
 proc track {y x0 x1} {
     rect metal1 $x0 [expr {$y - 0.08}] $x1 [expr {$y + 0.08}]
 }
+# an N drain rising to its row, and a P drain falling to its row
+proc rise {x y} {
+    nlow $x
+    riser $x 0.515 $y
+    land $x $y
+}
+proc fall {x y} {
+    pdrain $x
+    riser $x $::pvia $y
+    land $x $y
+}
 
 # A and CI joined over their strips, on Metal1 above the lower cuts
 foreach x {0.255 2.295 3.315 7.655} {
@@ -162,38 +173,24 @@ foreach x {2.765 4.38 5.995 7.10 8.995 10.605} {
 }
 
 # H and HN: drains of the first strip and of their keepers
-nlow 1.785
-riser 1.785 0.515 $row(H)
-land 1.785 $row(H)
-nlow 0.765
-riser 0.765 0.515 $row(HN)
-land 0.765 $row(HN)
-pdrain 7.695
-riser 7.695 $pvia $row(H)
-land 7.695 $row(H)
-pdrain 6.505
-riser 6.505 $pvia $row(HN)
-land 6.505 $row(HN)
+rise 1.785 $row(H)
+rise 0.765 $row(HN)
+fall 7.695 $row(H)
+fall 6.505 $row(HN)
 track $row(H) 1.64 8.04
 track $row(HN) 0.62 8.55
 
 # CXN on row 3, CX on row 4
 nbar 2.805
-nlow 2.805
-riser 2.805 0.515 $row(3)
-land 2.805 $row(3)
+rise 2.805 $row(3)
 pstub 3.785 $row(3)
 track $row(3) 2.66 4.81
-nlow 5.955
-riser 5.955 0.515 $row(4)
-land 5.955 $row(4)
+rise 5.955 $row(4)
 pstub 4.975 $row(4)
 track $row(4) 4.05 6.10
 
 # SXN on row 4, SX on row 3 and up to its keeper on Metal2
-nlow 7.10
-riser 7.10 0.515 $row(4)
-land 7.10 $row(4)
+rise 7.10 $row(4)
 pstub 9.585 $row(4)
 track $row(4) 6.955 10.855
 nbar 8.165
