@@ -205,4 +205,6 @@ With the two C-elements, CI on a clean clone of the change that added them, held
 
 With the 12T adder, CI on a clean clone of the change that added it, held to 2 cores, took 581 s for the ``lib`` step: each corner took 27 to 33 s for gefacmp_fa_pt12_1, whose 12 transistors and 16 ns windows cost less than the mirror adder's 28 transistors and 8 ns windows, since the quiet end of a window costs few steps, and 73 to 84 s for the mirror adder, 66 to 75 s for gefacmp_c2r_1 and 11 to 13 s for gefacmp_c2p_1.
 
-The step's budget is 12 minutes on 2 cores for nine cells at six corners. The mirror adder is the largest single-rail cell, but scaled by transistors and input edges the nine cells of the first release would take about 20 minutes, so the budget is not yet met; four cells already take four fifths of it. Accuracy was not traded for it, because the error at the chosen settings is already about half of what the ``arcs`` check allows on transitions.
+With the CPL adder, CI on a clean clone of the change that added it, held to 2 cores, took 864 s for the ``lib`` step: each corner took 87 to 100 s for gefacmp_fa_cpl_1, whose 26 transistors walk 24 edges of its three rail pairs in 16 ns windows, and 73 to 88 s for the mirror adder.
+
+The step's budget is 12 minutes on 2 cores for nine cells at six corners. The mirror adder is the largest single-rail cell, but scaled by transistors and input edges the nine cells of the first release would take about 20 minutes, so the budget is not yet met; five cells already take 14 minutes of it. Accuracy was not traded for it, because the error at the chosen settings is already about half of what the ``arcs`` check allows on transitions.

@@ -49,7 +49,7 @@ Findings
    * - DR-9
      - About 1,200 characterisation decks did not fit the budget.
      - One ngspice process per cell, corner and related pin, looping over slews; ``max_capacitance`` bounds pass outputs.
-     - char/ runs one ngspice process for each cell and corner, a walk through every input edge once with the slews and loads in turn, which took fewer core seconds than a process for each related pin (doc/characterisation.rst). CI prints each cell and corner's wall time. On 2 cores the ``lib`` step took 488 s for the mirror adder and the two C-elements at six corners, and 581 s once the 12T adder joined them, of the step's 12 minutes, so nine cells are projected to overrun the budget (doc/characterisation.rst, Run time). The outputs of gefacmp_fa_pt12_1 are pass outputs: their load index ends at the largest load at which every edge crosses 80% and settles in its window, which is 0.18 pF at tt_1p20V_125C and the three ss corners and 0.3 pF at the other two, and ``max_capacitance`` states it. tests/test_char_measure.py covers the end of the index, and tests/test_char_sim.py holds it at ss_1p08V_m40C to a second simulation in which CO settles inside the window at 0.18 pF and after it at 0.3 pF.
+     - char/ runs one ngspice process for each cell and corner, a walk through every input edge once with the slews and loads in turn, which took fewer core seconds than a process for each related pin (doc/characterisation.rst). CI prints each cell and corner's wall time. On 2 cores the ``lib`` step took 488 s for the mirror adder and the two C-elements at six corners, 581 s once the 12T adder joined them, and 864 s with the CPL adder as well, of the step's 12 minutes, so nine cells are projected to overrun the budget (doc/characterisation.rst, Run time). The outputs of gefacmp_fa_pt12_1 are pass outputs: their load index ends at the largest load at which every edge crosses 80% and settles in its window, which is 0.18 pF at tt_1p20V_125C and the three ss corners and 0.3 pF at the other two, and ``max_capacitance`` states it. tests/test_char_measure.py covers the end of the index, and tests/test_char_sim.py holds it at ss_1p08V_m40C to a second simulation in which CO settles inside the window at 0.18 pF and after it at 0.3 pF.
    * - DR-10
      - The matched-delay margin ignored wire load and could be removed by buffer removal.
      - The margin is at least 15% of the matched delay with routed wire load; delay cells are dont_touch; OpenSTA checks go against the CPL outputs.
@@ -81,7 +81,7 @@ Findings
    * - DR-17
      - The budget took a cell's drawn checks from a throwaway inverter and had no line for pin access.
      - The budget is redone from the first cell's measured CI with a line for pin access, which is made cheaper without dropping an offset or orientation.
-     - CI prints each step's wall time. On a clean clone on 2 cores, ``make pins`` took 52 s for the mirror adder alone, 58 s once the two C-elements joined it in the same OpenROAD run, and 92 s with the 12T adder as well, with every pin accessed at seven offsets in four orientations. The whole CI of that change took 789 s. The CPL adder's change made pin access cheaper without dropping an offset or orientation: the router reads copies of the LEF files without the gate poly that Magic writes into each input pin, since every via it tries builds shapes from all that lies near it, and the step raises glibc's thread cache for the allocations that took nearly half of its time. Every chosen access point of the 1176 pins of the five cells and their kit neighbours is the same as before. On 2 cores the step took 44 s for all five cells against 134 s before, and 22 s for the 24-site CPL adder alone against 62 s.
+     - CI prints each step's wall time. On a clean clone on 2 cores, ``make pins`` took 52 s for the mirror adder alone, 58 s once the two C-elements joined it in the same OpenROAD run, and 92 s with the 12T adder as well, with every pin accessed at seven offsets in four orientations. The whole CI of that change took 789 s. The CPL adder's change made pin access cheaper without dropping an offset or orientation: the router reads copies of the LEF files without the gate poly that Magic writes into each input pin, since every via it tries builds shapes from all that lies near it, and the step raises glibc's thread cache for the allocations that took nearly half of its time. Every chosen access point of the 1176 pins of the five cells and their kit neighbours is the same as before. On 2 cores the step took 44 s for all five cells against 134 s before, and 22 s for the 24-site CPL adder alone against 62 s. The whole CI of the CPL adder's change took 1251 s on a clean clone held to 2 cores: pins 45 s, lib 864 s, tests 147 s and signoff run 188 s.
    * - DR-18
      - The resizer may swap or buffer gefacmp cells, so the routed block is not the circuit that the benches simulate, and the 12T bank's restorer current reaches the block's supply.
      - Every gefacmp instance is dont_touch, ``make block`` fails when instances or masters differ from the structural Verilog, and the waiting current is read on the dual-rail part's supply.
