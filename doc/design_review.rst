@@ -49,7 +49,7 @@ Findings
    * - DR-9
      - About 1,200 characterisation decks did not fit the budget.
      - One ngspice process per cell, corner and related pin, looping over slews; ``max_capacitance`` bounds pass outputs.
-     - char/ runs one ngspice process for each cell and corner, a walk through every input edge once with the slews and loads in turn, which took fewer core seconds than a process for each related pin (doc/characterisation.rst). CI prints each cell and corner's wall time. On 2 cores the ``lib`` step took 488 s for the mirror adder and the two C-elements at six corners, 581 s once the 12T adder joined them, and 864 s with the CPL adder as well, of the step's 12 minutes, so nine cells are projected to overrun the budget (doc/characterisation.rst, Run time). The outputs of gefacmp_fa_pt12_1 are pass outputs: their load index ends at the largest load at which every edge crosses 80% and settles in its window, which is 0.18 pF at tt_1p20V_125C and the three ss corners and 0.3 pF at the other two, and ``max_capacitance`` states it. tests/test_char_measure.py covers the end of the index, and tests/test_char_sim.py holds it at ss_1p08V_m40C to a second simulation in which CO settles inside the window at 0.18 pF and after it at 0.3 pF.
+     - char/ runs one ngspice process for each cell and corner, a walk through every input edge once with the slews and loads in turn, which took fewer core seconds than a process for each related pin (doc/characterisation.rst). CI prints each cell and corner's wall time. On 2 cores the ``lib`` step took 488 s for the mirror adder and the two C-elements at six corners, 581 s once the 12T adder joined them, and 864 s with the CPL adder as well, of the step's 20 minutes, so nine cells are projected to overrun the budget (doc/characterisation.rst, Run time). The outputs of gefacmp_fa_pt12_1 are pass outputs: their load index ends at the largest load at which every edge crosses 80% and settles in its window, which is 0.18 pF at tt_1p20V_125C and the three ss corners and 0.3 pF at the other two, and ``max_capacitance`` states it. tests/test_char_measure.py covers the end of the index, and tests/test_char_sim.py holds it at ss_1p08V_m40C to a second simulation in which CO settles inside the window at 0.18 pF and after it at 0.3 pF.
    * - DR-10
      - The matched-delay margin ignored wire load and could be removed by buffer removal.
      - The margin is at least 15% of the matched delay with routed wire load; delay cells are dont_touch; OpenSTA checks go against the CPL outputs.
