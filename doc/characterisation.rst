@@ -207,4 +207,4 @@ With the 12T adder, CI on a clean clone of the change that added it, held to 2 c
 
 With the CPL adder, CI on a clean clone of the change that added it, held to 2 cores, took 864 s for the ``lib`` step: each corner took 87 to 100 s for gefacmp_fa_cpl_1, whose 26 transistors walk 24 edges of its three rail pairs in 16 ns windows, and 73 to 88 s for the mirror adder.
 
-The step's budget is 20 minutes on 2 cores for nine cells at six corners. Five cells take 14.4 minutes, and the hybrid and 9T adders, scaled from the mirror and 12T adders by transistors and input edges, with the two C-elements still to come, bring the nine cells to about 22 minutes, so the budget is not yet met. Accuracy was not traded for it, because the error at the chosen settings is already about half of what the ``arcs`` check allows on transitions.
+The step's budget is 20 minutes on 2 cores for nine cells at six corners. Five cells take 14.4 minutes. The four cells still to come, scaled from the cells drawn by transistors and input edges (the completion detector's four inputs walk 64 edges against a full adder's 24), bring the nine cells to about 30 minutes, so the budget is not yet met. Accuracy was not traded for it, because the error at the chosen settings is already about half of what the ``arcs`` check allows on transitions.
