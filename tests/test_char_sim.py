@@ -13,12 +13,13 @@ TYPICAL = ROOT / "lib" / "gefacmp_tt_1p20V_27C.lib"
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
-def simulate(folder, case, netlist, names):
-    """Runs a case deck of tests/cases/char on an extracted netlist and returns its named figures."""
+def simulate(folder, case, netlist, names, cases="char", **values):
+    """Runs a case deck of tests/cases/CASES on an extracted netlist and returns its named figures; values fill
+    the deck's other fields."""
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing; run make extract before the tests")
-    deck = (ROOT / "tests" / "cases" / "char" / case).read_text()
-    deck = deck.format(models=KIT / "models" / "cornerMOSlv.lib", netlist=netlist)
+    deck = (ROOT / "tests" / "cases" / cases / case).read_text()
+    deck = deck.format(models=KIT / "models" / "cornerMOSlv.lib", netlist=netlist, **values)
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {KIT / 'osdi' / name}\n"
                                                                        for name in ("psp103.osdi",)))
