@@ -159,3 +159,16 @@ def port_power(waves, pins, vdd):
     except KeyError as error:
         raise MeasureError(f"no vector {error} in the raw file") from None
     return power
+
+
+def current_balance(waves, pins):
+    """Largest sum of the currents into the middle cell, supply and ground included, against the largest
+    supply current; a pin that bypasses its zero-volt source shows here."""
+    try:
+        total = -waves["i(vddm)"] - waves["i(vssm)"]
+        for pin in pins:
+            total = total + waves[f"i(vp_{pin})"]
+        supply = float(numpy.max(numpy.abs(waves["i(vddm)"])))
+    except KeyError as error:
+        raise MeasureError(f"no vector {error} in the raw file") from None
+    return float(numpy.max(numpy.abs(total))), supply

@@ -78,17 +78,17 @@ def pwl(levels, period, vdd):
 def bit_lines(topology, bit):
     """One bit of the chain; the middle one sits on its own supply and behind a zero-volt source on each pin."""
     middle = bit == MIDDLE
-    supply = "vddm" if middle else "vdd"
+    supply = "vddm vssm" if middle else "vdd 0"
     names = (f"a{bit}", f"b{bit}", f"c{bit}", f"s{bit}", f"c{bit + 1}")
     nets = [name + rail + ("_p" if middle else "") for name in names for rail in rails(topology)]
     if topology == "kit":
         a, b, ci, s, co = nets
-        return [f"xh{bit} h{bit} {a} {b} {supply} 0 sg13g2_xor2_1",
-                f"xs{bit} {s} h{bit} {ci} {supply} 0 sg13g2_xor2_1",
-                f"xg{bit} g{bit} {a} {b} {supply} 0 sg13g2_and2_1",
-                f"xc{bit} con{bit} h{bit} {ci} g{bit} {supply} 0 sg13g2_a21oi_1",
-                f"xo{bit} {co} con{bit} {supply} 0 sg13g2_inv_1"]
-    return [f"xfa{bit} {' '.join(nets)} {supply} 0 {CELLS[topology]}"]
+        return [f"xh{bit} h{bit} {a} {b} {supply} sg13g2_xor2_1",
+                f"xs{bit} {s} h{bit} {ci} {supply} sg13g2_xor2_1",
+                f"xg{bit} g{bit} {a} {b} {supply} sg13g2_and2_1",
+                f"xc{bit} con{bit} h{bit} {ci} g{bit} {supply} sg13g2_a21oi_1",
+                f"xo{bit} {co} con{bit} {supply} sg13g2_inv_1"]
+    return [f"xfa{bit} {' '.join(nets)} {supply} {CELLS[topology]}"]
 
 
 def driver_lines(net, levels, period, vdd):
@@ -116,7 +116,7 @@ def deck(topology, corner, header, netlist, vdd, process, options=OPTIONS, state
     pins = pin_names(topology)
     lines = [f"* rca5: five-bit ripple of {topology} at {corner}",
              f".include {header}", f".include {netlist}", f".option {options}", "",
-             f"vdd vdd 0 {vdd}", f"vddm vddm 0 {vdd}", ""]
+             f"vdd vdd 0 {vdd}", f"vddm vddm 0 {vdd}", "vssm vssm 0 0", ""]
     inputs = chain_inputs(topology, states)
     for net, levels in inputs.items():
         lines += driver_lines(net, levels, period, vdd)
@@ -130,7 +130,7 @@ def deck(topology, corner, header, netlist, vdd, process, options=OPTIONS, state
     for net in outputs(topology):
         if net.startswith("s") or net.startswith(f"c{BITS}"):
             lines += load_lines(net)
-    vectors = ["i(vddm)"] + [f"i(vp_{pin})" for pin in pins]
+    vectors = ["i(vddm)", "i(vssm)"] + [f"i(vp_{pin})" for pin in pins]
     vectors += [f"v({net}_p)" for net in pins.values()]
     vectors += [f"v({net})" for net in outputs(topology)]
     power = " + ".join([f"-{vdd} * i(vddm)"] + [f"v({net}_p) * i(vp_{pin})" for pin, net in pins.items()])
@@ -168,6 +168,10 @@ def figures(waves, leakage, topology, states, period, vdd):
     time = waves["time"]
     pins = pin_names(topology)
     power = measure.port_power(waves, pins, vdd)
+    imbalance, supply = measure.current_balance(waves, pins)
+    if imbalance > 1e-3 * supply:
+        raise measure.MeasureError(f"currents into the middle cell sum to {imbalance:.3g} A against "
+                                   f"{supply:.3g} A from its supply")
     walk_end = len(states) * period
     found = {}
 
