@@ -15,7 +15,7 @@ TYPICAL := tt_1p20V_27C
 BUILD := build
 MAG := $(BUILD)/mag
 
-.PHONY: all setup layout lef pins extract lib verilog views signoff test clean check-env
+.PHONY: all setup layout lef pins extract lib verilog views signoff study study-check test clean check-env
 
 all: layout lef extract lib verilog
 
@@ -85,6 +85,13 @@ views:
 
 signoff:
 	signoff run $(CONFIG)
+
+study:
+	$(PYTHON) -m benches.study write --runs $(BUILD)/signoff/gefacmp/spec/rca5 \
+	  --report $(BUILD)/signoff/gefacmp/report.json --out $(BUILD)/study/rca5_tables.rst
+
+study-check: study
+	$(PYTHON) -m benches.study compare doc/rca5_tables.rst $(BUILD)/study/rca5_tables.rst
 
 test:
 	$(PYTHON) -m pytest -q

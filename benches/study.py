@@ -227,11 +227,11 @@ def render(points, verdict):
               "digits. A figure that the bench did not print is shown as none, and the bench's notes at the end "
               "give the reason.", "",
               "The carry delay is the mean of the rising and the falling CI to CO delay, each averaged over the "
-              f"carry edges of the walk. Power is averaged over the whole walk of {len(walk.euler_walk())} vectors and over the carry "
-              "windows alone. PDP is the power in the carry windows times the carry delay, and the walk PDP is "
-              "the power over the walk times the carry delay. Leakage is taken with all inputs low and in the "
-              "worst input state, which is written as A, B and CI. The levels are the lowest settled high and "
-              "the highest settled low of any output of the chain, in percent of VDD.", ""]
+              f"carry edges of the walk. Power is averaged over the whole walk of {len(walk.euler_walk())} vectors "
+              "and over the carry windows alone. PDP is the power in the carry windows times the carry delay, and "
+              "the walk PDP is the power over the walk times the carry delay. Leakage is taken with all inputs low "
+              "and in the worst input state, which is written as A, B and CI. The levels are the lowest settled "
+              "high and the highest settled low of any output of the chain, in percent of VDD.", ""]
 
     lines += heading("Chains at each point", "-")
     for name in POINTS:
@@ -265,10 +265,9 @@ def write(runs, report, out):
 
 
 def close(committed, built):
-    """Whether a built value cell matches the committed one: within 1% or 1 in the last printed digit."""
+    """Whether a built value cell lies within 1% of the committed one; a count of errors or edges must be equal."""
     old, new = Decimal(committed), Decimal(built)
-    tolerance = max(abs(old) / 100, Decimal(1).scaleb(old.as_tuple().exponent))
-    return abs(new - old) <= tolerance
+    return abs(new - old) <= abs(old) / 100
 
 
 def value_cell(line):

@@ -1,0 +1,351 @@
+import pathlib
+import re
+import shutil
+import socket
+import subprocess
+
+import pytest
+
+from benches import study
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "study"
+
+
+def tables(text):
+    """Every list-table of the text by caption, as rows of cells."""
+    found, caption = {}, None
+    for line in text.splitlines():
+        if line.startswith(".. list-table:: "):
+            caption = line[len(".. list-table:: "):]
+            found[caption] = []
+        elif caption and line.startswith("   * - "):
+            found[caption].append([line[len("   * - "):]])
+        elif caption and line.startswith("     - "):
+            found[caption][-1].append(line[len("     - "):])
+        elif caption and line and not line.startswith("   :"):
+            caption = None
+    return found
+
+
+def cell(text, caption, row, column):
+    rows = tables(text)[caption]
+    header = rows[0]
+    return {entry[0]: entry for entry in rows[1:]}[row][header.index(column)]
+
+
+@pytest.fixture
+def runs(tmp_path):
+    folder = tmp_path / "runs"
+    shutil.copytree(CASES / "runs", folder)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    out = tmp_path_factory.mktemp("study") / "rca5_tables.rst"
+    study.write(CASES / "runs", CASES / "report.json", out)
+    return out.read_text()
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+def fails(runs, tmp_path, *words, report=CASES / "report.json"):
+    with pytest.raises(study.StudyError) as error:
+        study.write(runs, report, tmp_path / "out.rst")
+    for word in words:
+        assert word in str(error.value)
+    assert not (tmp_path / "out.rst").exists()
+
+
+# tables of the fixtures
+
+def test_chain_tables_hold_the_printed_figures(written):
+    caption = "Chains at tt_1p20V_27C"
+    assert cell(written, caption, "mirror", "carry delay (ps)") == "158.4"
+    assert cell(written, caption, "kit", "PDP, walk (aJ)") == "1453"
+    assert cell(written, caption, "pt12", "worst leakage (nW)") == "51460"
+    assert cell(written, caption, "kit", "worst state (ABC)") == "``110``"
+    assert cell(written, caption, "pt12", "errors") == "84"
+    assert cell(written, caption, "cpl", "highest low (%)") == "0.003871"
+    assert cell(written, "Chains at tt_1p20V_m40C", "pt12", "lowest high (%)") == "-1.607e-05"
+    assert cell(written, "Chains at ss_1p08V_27C", "pt12", "lowest high (%)") == "-0.0001352"
+
+
+def test_every_point_has_its_chain_table(written):
+    for point in study.POINTS:
+        rows = tables(written)[f"Chains at {point}"]
+        assert [row[0] for row in rows[1:]] == ["mirror", "pt12", "cpl", "kit"]
+        assert all(len(row) == len(study.CHAIN_COLUMNS) + 1 for row in rows)
+
+
+def test_a_figure_not_printed_is_none_and_never_zero(written):
+    caption = "Chains at tt_1p20V_27C"
+    for column in ("carry delay (ps)", "rise (ps)", "fall (ps)", "power, carry windows (uW)", "PDP (aJ)",
+                   "PDP, walk (aJ)"):
+        assert cell(written, caption, "pt12", column) == "none"
+    assert cell(written, caption, "pt12", "power, walk (uW)") == "36.97"
+
+
+def test_the_ratio_tables_have_a_column_a_corner(written):
+    caption = "Carry delay over the kit chain's, at the six corners"
+    assert tables(written)[caption][0] == ["chain"] + list(study.CORNERS)
+    assert cell(written, caption, "mirror", "tt_1p20V_27C") == "1.477"
+    assert cell(written, caption, "cpl", "ss_1p08V_m40C") == "1.612"
+    assert [cell(written, caption, "pt12", corner) for corner in study.CORNERS] == ["none"] * 6
+    assert cell(written, "Walk PDP over the kit chain's, at the six corners", "pt12", "tt_1p20V_27C") == "none"
+    assert cell(written, "Worst leakage over the kit chain's, at the six corners", "pt12", "ss_1p08V_m40C") == "730400"
+    assert cell(written, "Leakage with all inputs low over the kit chain's, at the six corners", "cpl",
+                "tt_1p20V_125C") == "0.5535"
+
+
+def test_the_155_C_table_sets_each_chain_beside_its_typical_run(written):
+    rows = tables(written)["Chains at tt_1p20V_27C and at tt_1p20V_27C_temp_155"]
+    found = {(row[0], row[1]): row[2:] for row in rows[1:]}
+    assert found[("mirror", "leakage, inputs low (nW)")] == ["0.3067", "23.53"]
+    assert found[("pt12", "carry delay (ps)")] == ["none", "none"]
+    assert found[("pt12", "errors")] == ["84", "84"]
+    assert found[("kit", "carry delay (ps)")] == ["107.2", "111.9"]
+
+
+def test_the_notes_of_the_bench_are_listed_by_point(written):
+    notes = written.split("Notes of the bench at tt_1p20V_27C\n")[1].split("Notes of the bench at")[0]
+    assert "- ``pt12: no carry delay, CO crosses before CI from 111 to 010``" in notes
+    assert notes.count("- ``pt12: no carry delay") == 11
+
+
+def test_the_header_names_the_verdict_and_no_date_commit_or_host(written, runs, tmp_path):
+    header = written.splitlines()[0]
+    assert header.startswith(".. generated by `make study` (benches/study.py) from the last "
+                             "`signoff run signoff/gefacmp.toml`")
+    assert "verdict FAIL" in header
+    assert not re.search(r"\d{4}-\d{2}-\d{2}|\d{1,2}:\d{2}|\b(?=[0-9a-f]*[a-f])[0-9a-f]{7,40}\b", written)
+    assert socket.gethostname() not in written
+    commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    assert commit and commit[:7] not in written
+
+    report = tmp_path / "report.json"
+    report.write_text('{"verdict": "PASS"}')
+    study.write(runs, report, tmp_path / "again.rst")
+    again = (tmp_path / "again.rst").read_text()
+    assert "verdict PASS" in again.splitlines()[0]
+    assert again.splitlines()[1:] == written.splitlines()[1:]
+
+
+def test_the_same_run_writes_the_same_file(written, tmp_path):
+    study.write(CASES / "runs", CASES / "report.json", tmp_path / "again.rst")
+    assert (tmp_path / "again.rst").read_text() == written
+
+
+@pytest.mark.parametrize("value, text", [(158.4, "158.4"), (1590.19, "1590"), (51461.7, "51460"),
+                                         (730437, "730400"), (1.2e6, "1.200e+06"), (99.9965, "100.0"),
+                                         (0.000241324, "0.0002413"), (-1.60742e-05, "-1.607e-05"), (-0.0, "0.000"),
+                                         (None, "none")])
+def test_values_are_rounded_to_four_significant_digits(value, text):
+    assert study.number(value) == text
+
+
+# missing and garbled input
+
+def test_a_missing_runs_folder_fails(tmp_path):
+    fails(tmp_path / "nothing", tmp_path, str(tmp_path / "nothing"), "no runs folder")
+
+
+@pytest.mark.parametrize("point", study.POINTS)
+def test_a_missing_point_fails(runs, tmp_path, point):
+    shutil.rmtree(runs / point)
+    fails(runs, tmp_path, f"no point {point}")
+
+
+def test_a_point_without_its_log_fails(runs, tmp_path):
+    (runs / "ss_1p08V_27C" / "command.log").unlink()
+    fails(runs, tmp_path, "ss_1p08V_27C/command.log: no such file")
+
+
+def test_an_unreadable_log_fails(runs, tmp_path):
+    (runs / "tt_1p20V_m40C" / "command.log").write_bytes(b"mirror_errors = 0\n\xff\xfe\n")
+    fails(runs, tmp_path, "tt_1p20V_m40C/command.log: cannot read")
+
+
+def test_an_empty_log_fails_on_every_chain(runs, tmp_path):
+    (runs / "ss_1p08V_m40C" / "command.log").write_text("")
+    fails(runs, tmp_path, *(f"no line {topology}_errors" for topology in study.TOPOLOGIES))
+
+
+def test_a_folder_of_no_known_point_fails(runs, tmp_path):
+    shutil.copytree(runs / "tt_1p20V_27C", runs / "nokit_1p20V_27C")
+    fails(runs, tmp_path, "nokit_1p20V_27C")
+
+
+@pytest.mark.parametrize("line", ["mirror_power_uw = 10.2x", "mirror_power_uw 10.2498", "mirror_power_uw = nan",
+                                  "mirror_power_uw = inf", "mirror_power_uw = ", "Segmentation fault",
+                                  "rca5:pt12 no carry delay"])
+def test_a_garbled_line_fails_and_is_named(runs, tmp_path, line):
+    log = runs / "tt_1p20V_125C" / "command.log"
+    log.write_text(log.read_text() + line + "\n")
+    fails(runs, tmp_path, "tt_1p20V_125C/command.log line 84", "does not parse as NAME = number")
+
+
+def test_a_figure_the_bench_does_not_print_fails(runs, tmp_path):
+    log = runs / "tt_1p20V_125C" / "command.log"
+    log.write_text(log.read_text() + "hybrid_errors = 0\nkit_delay_ratio = 1\n")
+    fails(runs, tmp_path, "hybrid_errors is no figure", "kit_delay_ratio is no figure")
+
+
+@pytest.mark.parametrize("topology", study.TOPOLOGIES)
+@pytest.mark.parametrize("figure", study.REQUIRED)
+def test_a_chain_missing_a_required_line_fails(runs, tmp_path, topology, figure):
+    log = runs / "ss_1p08V_125C" / "command.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(True)
+                           if not line.startswith(f"{topology}_{figure} = ")))
+    fails(runs, tmp_path, f"ss_1p08V_125C/command.log: no line {topology}_{figure}")
+
+
+def test_a_line_printed_twice_fails(runs, tmp_path):
+    log = runs / "tt_1p20V_27C" / "command.log"
+    log.write_text(log.read_text() + "cpl_errors = 0\n")
+    fails(runs, tmp_path, "cpl_errors printed twice")
+
+
+def test_part_of_the_carry_figures_fails(runs, tmp_path):
+    edit(runs / "tt_1p20V_27C" / "command.log", "mirror_pdp_aj = 13234.8\n", "")
+    fails(runs, tmp_path, "mirror prints part of", "without pdp_aj")
+
+
+def test_a_carry_delay_missing_without_a_note_fails(runs, tmp_path):
+    log = runs / "tt_1p20V_27C" / "command.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("rca5: ")))
+    fails(runs, tmp_path, "no pt12_carry_delay_ps and no 'rca5: pt12: ' line")
+
+
+def test_a_missing_ratio_fails(runs, tmp_path):
+    edit(runs / "tt_1p20V_27C" / "command.log", "mirror_delay_ratio = 1.47733\n", "")
+    fails(runs, tmp_path, "no line mirror_delay_ratio")
+
+
+def test_a_ratio_without_its_figure_fails(runs, tmp_path):
+    log = runs / "tt_1p20V_27C" / "command.log"
+    log.write_text(log.read_text() + "pt12_delay_ratio = 1.2\n")
+    fails(runs, tmp_path, "pt12_delay_ratio is printed without carry_delay_ps")
+
+
+def test_a_worst_state_that_is_not_three_bits_fails(runs, tmp_path):
+    edit(runs / "tt_1p20V_27C" / "command.log", "kit_leakage_worst_b = 1", "kit_leakage_worst_b = 2")
+    fails(runs, tmp_path, "worst leakage state of kit")
+
+
+def test_a_count_that_is_not_whole_fails(runs, tmp_path):
+    edit(runs / "tt_1p20V_27C" / "command.log", "pt12_errors = 84", "pt12_errors = 84.5")
+    fails(runs, tmp_path, "pt12_errors is not a whole number")
+
+
+@pytest.mark.parametrize("text, words", [(None, "unreadable report"), ("{\"verdict\": ", "unreadable report"),
+                                         ("{\"name\": \"gefacmp\"}", "holds no verdict"),
+                                         ("{\"verdict\": \"\"}", "holds no verdict"),
+                                         ("{\"verdict\": 1}", "holds no verdict"),
+                                         ("[\"FAIL\"]", "holds no verdict")])
+def test_a_missing_or_garbled_report_fails(runs, tmp_path, text, words):
+    report = tmp_path / "report.json"
+    if text is not None:
+        report.write_text(text)
+    fails(runs, tmp_path, str(report), words, report=report)
+
+
+def test_the_command_line_fails_with_a_message(runs, tmp_path, capsys):
+    shutil.rmtree(runs / "tt_1p20V_27C_temp_155")
+    out = tmp_path / "out.rst"
+    assert study.main(["write", "--runs", str(runs), "--report", str(CASES / "report.json"), "--out", str(out)]) == 1
+    assert "no point tt_1p20V_27C_temp_155" in capsys.readouterr().err
+    assert not out.exists()
+
+
+# comparison with the committed tables
+
+def table_file(path, *values):
+    path.write_text("".join(f"   * - row{number}\n     - {value}\n" for number, value in enumerate(values)))
+    return path
+
+
+@pytest.mark.parametrize("committed, built", [("100.0", "100.9"), ("100.0", "99.10"), ("84", "84"), ("0", "0"),
+                                              ("51460", "51970"), ("51460", "50950"), ("1.000e-05", "1.009e-05"),
+                                              ("-0.0001352", "-0.0001365"), ("none", "none")])
+def test_a_value_just_inside_one_percent_passes(tmp_path, committed, built):
+    old, new = table_file(tmp_path / "old.rst", committed), table_file(tmp_path / "new.rst", built)
+    assert study.compare(old, new) == []
+
+
+@pytest.mark.parametrize("committed, built", [("100.0", "101.1"), ("100.0", "98.90"), ("84", "85"), ("84", "83"),
+                                              ("0", "1"), ("12", "11"),
+                                              ("51460", "52000"), ("51460", "50920"), ("1.000e-05", "1.011e-05"),
+                                              ("-0.0001352", "-0.0001367")])
+def test_a_value_just_past_one_percent_fails(tmp_path, committed, built):
+    old, new = table_file(tmp_path / "old.rst", "1.5", committed), table_file(tmp_path / "new.rst", "1.5", built)
+    assert study.compare(old, new) == [f"{new} line 4: {built} against {committed}, more than 1% apart"]
+
+
+@pytest.mark.parametrize("committed, built", [("none", "158.4"), ("158.4", "none"), ("0", "none")])
+def test_a_number_against_none_fails(tmp_path, committed, built):
+    old, new = table_file(tmp_path / "old.rst", committed), table_file(tmp_path / "new.rst", built)
+    assert study.compare(old, new) == [f"{new} line 2: {built} against {committed}"]
+
+
+def test_a_changed_word_or_state_fails(tmp_path):
+    old = table_file(tmp_path / "old.rst", "``110``", "mirror", "158.4")
+    new = table_file(tmp_path / "new.rst", "``111``", "cpl", "158.4 ps")
+    found = study.compare(old, new)
+    assert [line.split(": ")[0] for line in found] == [f"{new} line 2", f"{new} line 4", f"{new} line 6"]
+
+
+def test_a_missing_or_extra_line_fails(tmp_path):
+    old = table_file(tmp_path / "old.rst", "1.5", "2.5")
+    new = table_file(tmp_path / "new.rst", "1.5")
+    assert study.compare(old, new) == [f"{new} line 3: missing, '* - row1' expected",
+                                       f"{new} line 4: missing, '- 2.5' expected"]
+    assert study.compare(new, old) == [f"{old} line 3: extra, '* - row1'", f"{old} line 4: extra, '- 2.5'"]
+
+
+def test_a_number_in_a_sentence_is_a_word(tmp_path):
+    old, new = tmp_path / "old.rst", tmp_path / "new.rst"
+    old.write_text("- ``pt12: no carry delay, CO never crosses half VDD from 000 to 011``\n")
+    new.write_text("- ``pt12: no carry delay, CO never crosses half VDD from 001 to 011``\n")
+    assert len(study.compare(old, new)) == 1
+
+
+def test_the_written_tables_compare_equal_and_a_changed_verdict_fails(written, tmp_path):
+    old, new = tmp_path / "old.rst", tmp_path / "new.rst"
+    old.write_text(written)
+    new.write_text(written)
+    assert study.compare(old, new) == []
+    new.write_text(written.replace("verdict FAIL", "verdict PASS"))
+    assert [line.split(": ")[0] for line in study.compare(old, new)] == [f"{new} line 1"]
+
+
+def test_a_real_value_moved_two_percent_fails_and_half_a_percent_passes(written, tmp_path):
+    old, new = tmp_path / "old.rst", tmp_path / "new.rst"
+    old.write_text(written)
+    lines = written.splitlines(True)
+    index = lines.index("     - 158.4\n")
+    for value, count in (("159.1", 0), ("161.6", 1), ("155.2", 1)):
+        new.write_text("".join(lines[:index] + [f"     - {value}\n"] + lines[index + 1:]))
+        assert len(study.compare(old, new)) == count
+
+
+def test_the_command_line_compare_prints_each_difference(tmp_path, capsys):
+    old = table_file(tmp_path / "old.rst", "100.0", "none", "7")
+    new = table_file(tmp_path / "new.rst", "102.0", "3.0", "7")
+    assert study.main(["compare", str(old), str(new)]) == 1
+    out = capsys.readouterr()
+    assert out.out.splitlines() == [f"{new} line 2: 102.0 against 100.0, more than 1% apart",
+                                    f"{new} line 4: 3.0 against none"]
+    assert "differs" in out.err
+    assert study.main(["compare", str(old), str(old)]) == 0
+
+
+def test_compare_with_a_missing_file_fails(tmp_path, capsys):
+    new = table_file(tmp_path / "new.rst", "1.5")
+    assert study.main(["compare", str(tmp_path / "doc.rst"), str(new)]) == 1
+    assert str(tmp_path / "doc.rst") in capsys.readouterr().err

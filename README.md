@@ -47,10 +47,12 @@ The area is that of the cell boundary, from the `signoff run` of CI, and the str
 | cells/NAME/NAME.toml | characterisation description: inputs, outputs, functions, complementary input pairs, next state and pulses of a C-element, outputs driven through pass devices, settling time |
 | layout/ | row frame, shapes and pins shared by the layout scripts; LEF and pin access scripts |
 | char/ | the characteriser, which writes Liberty, and the Verilog generator |
+| benches/ | the 5-bit ripple bench rca5, which `signoff run` executes at every corner, and the generator of the study's tables |
 | lef/, lib/, verilog/ | committed views, rebuilt by `make views` |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/faults/ | planted faults, each a patch that a `[[fault]]` entry of signoff/gefacmp.toml applies to a copy |
 | doc/characterisation.rst | how the Liberty files are made, and their accuracy |
+| doc/study.rst | every adder against the kit's composition on the 5-bit ripple bench, with its tables in doc/rca5_tables.rst |
 | doc/design_review.rst | design review findings and what covers each |
 
 ## Targets
@@ -66,6 +68,8 @@ The area is that of the cell boundary, from the `signoff run` of CI, and the str
 | verilog | Verilog of each cell in build/verilog, with specify delays from the typical Liberty |
 | views | copies build/lef, build/lib and build/verilog over lef/, lib/ and verilog/ |
 | signoff | `signoff run signoff/gefacmp.toml` |
+| study | the study's tables in build/study/rca5_tables.rst, from the last `signoff run` |
+| study-check | `study`, then fails unless every figure lies within 1% of doc/rca5_tables.rst |
 | test | pytest over tests/ |
 
 Every target writes under build/ except `views`, so the `[[rebuilt]]` check of `signoff` compares a fresh build with the committed views.
