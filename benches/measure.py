@@ -63,6 +63,9 @@ def level_at(time, value, at):
 
 def energy(time, power, start, end):
     """Integral of power from start to end, trapezoidal on the simulator's own points."""
+    slack = 1e-9 * (time[-1] - time[0])
+    if start < time[0] - slack or end > time[-1] + slack:
+        raise MeasureError(f"window {start:.4g} s to {end:.4g} s outside the run, {time[0]:.4g} s to {time[-1]:.4g} s")
     inside = (time > start) & (time < end)
     points = numpy.concatenate(([start], time[inside], [end]))
     values = numpy.interp(points, time, power)
@@ -108,6 +111,8 @@ def settled_levels(time, waves, states, period, expected, vdd, before=10e-12):
 
     expected maps each output to its logic level in every vector."""
     errors, highs, lows = 0, [], []
+    if len(states) * period - before > time[-1] + 1e-9 * (time[-1] - time[0]):
+        raise MeasureError(f"the run stops at {time[-1]:.4g} s, before the end of vector {len(states)}")
     for name, levels in expected.items():
         if name not in waves:
             raise MeasureError(f"no waveform of {name}")

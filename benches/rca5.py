@@ -136,11 +136,9 @@ def deck(topology, corner, header, netlist, vdd, process, options=OPTIONS, state
     power = " + ".join([f"-{vdd} * i(vddm)"] + [f"v({net}_p) * i(vp_{pin})" for pin, net in pins.items()])
     lines += ["", ".control", "set filetype=binary", f"tran {step} {stop:.4f}n",
               f"write rca5.raw {' '.join(vectors)}"]
-    held = [net for net in inputs if len(set(inputs[net])) > 1]
     for state in range(walk.STATES):
         for net, (level,) in chain_inputs(topology, [state]).items():
-            if net in held:
-                lines.append(f"alter vs_{net} dc {level * vdd:g}")
+            lines.append(f"alter vs_{net} dc {level * vdd:g}")
         label = walk.label(state)
         lines += ["op", f"let leakage = {power}", f"let supply = -{vdd} * i(vddm)",
                   f"echo leakage_{label} = $&leakage", f"echo supply_{label} = $&supply"]
@@ -165,6 +163,9 @@ def expected(topology, schedule):
 
 def figures(waves, leakage, topology, states, period, vdd):
     """Every figure of one chain by name, in its printed unit, and the carry edges that could not be read."""
+    missing = [name for name in ["time"] + [f"v({net})" for net in outputs(topology)] if name not in waves]
+    if missing:
+        raise measure.MeasureError(f"no vector {', '.join(missing)} in the raw file")
     time = waves["time"]
     pins = pin_names(topology)
     power = measure.port_power(waves, pins, vdd)
@@ -209,6 +210,8 @@ def figures(waves, leakage, topology, states, period, vdd):
 def run_chain(folder, text):
     """One chain in its own ngspice process and folder; returns its raw vectors."""
     folder.mkdir(parents=True, exist_ok=True)
+    for stale in ("rca5.raw", "ngspice.log"):
+        (folder / stale).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "rca5.sp").write_text(text)
     try:
