@@ -91,11 +91,71 @@ tests/test_rca5_measure.py holds the bench's own measurement code: the walk and 
 Findings
 --------
 
-TO BE WRITTEN
+Every figure below is from the ``signoff run signoff/gefacmp.toml`` of this change (verdict OPEN), whose tables doc/rca5_tables.rst holds point by point.
 
-Results
--------
+The kit's composition is the fastest chain at every corner, 105.1 to 172.6 ps, and both restoring adders lose to it on delay and on power-delay product.
 
-The tables below are written by ``make study`` (benches/study.py) from the last ``signoff run signoff/gefacmp.toml`` and committed. ``make study-check``, a step of CI after the sign-off, writes them again from CI's own run and fails unless every number lies within 1% of the committed one.
+.. list-table:: Middle cell against the kit bit, least and greatest over the six corners
+   :header-rows: 1
 
-.. include:: rca5_tables.rst
+   * - chain
+     - carry delay (ps)
+     - delay ratio
+     - energy ratio
+     - PDP ratio, walk
+     - PDP ratio, carry windows
+     - leakage ratio, inputs low
+     - errors
+   * - gefacmp_fa_mirror_1
+     - 156.4 to 261.8
+     - 1.454 to 1.523
+     - 0.753 to 0.758
+     - 1.102 to 1.154
+     - 0.835 to 0.859
+     - 0.403 to 0.526
+     - 0
+   * - gefacmp_fa_cpl_1
+     - 159.3 to 278.8
+     - 1.517 to 1.616
+     - 1.060 to 1.107
+     - 1.631 to 1.713
+     - 1.398 to 1.431
+     - 0.283 to 0.554
+     - 0
+   * - gefacmp_fa_pt12_1
+     - none
+     - none
+     - 2.40 to 3.00
+     - none
+     - none
+     - 0.211 to 0.621
+     - 84 to 168
+   * - kit composition
+     - 105.1 to 172.6
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 0
+
+The energy and the carry-window PDP ratios are taken from the printed energy_fj and pdp_aj of each chain and the kit chain at the same corner.
+
+The mirror adder meets every binding row at every corner (carry delay at most 261.8 ps at ss_1p08V_m40C against 300 ps, no error, every level within 0.006% of VDD of its rail) and takes a quarter less energy per vector than the kit bit, but its carry is 1.45 to 1.52 times slower, so its whole-walk PDP is 1.10 to 1.15 times the kit's against the stretch bound of 0.8. Its carry stage and carry inverter are drawn with 0.64 um nMOS and 0.72 um pMOS devices, against 0.74 and 1.12 um in the kit's sg13g2_a21oi_1 and sg13g2_inv_1, while its carry drives six gates of the next cell as the kit's does, and its CON node drives the sum stage beside its own output inverter. The adder is to be re-sized (``release:cell:gefacmp_fa_mirror_1``).
+
+The windowed product favours the mirror adder exactly as the design review's DR-16 foresaw: over the carry windows alone its PDP reads 0.84 times the kit's, because its sum switches after its carry and outside the window, while the kit's sum is one XOR from CI. The ratio rows therefore read the whole walk.
+
+The CPL adder also meets every binding row (at most 278.8 ps at ss_1p08V_27C), with its carry 1.52 to 1.62 times slower than the kit's and its energy 6 to 11% higher, so its whole-walk PDP is 1.63 to 1.71 times the kit's. Each rising internal carry node is charged through an nMOS pass device that stops a threshold below VDD and is finished by its keeper, the finding already recorded with its five-bit propagate chain (tests/test_cpl_chain.py).
+
+A chain of 12T adders does not ripple at any corner. Of its 570 settled sum and carry bits, 84 differ from the full adder at five corners, 112 at tt_1p20V_m40C and 168 at ss_1p08V_m40C, and its carry crosses half VDD in at most 2 of the 12 counted transitions, so it prints no carry delay and no PDP. Each carry restorer draws its current through the pass devices and the drivers ahead of it. The same current shows in its settled states: the middle cell draws 25.6 to 53.8 uW through its ports in its worst state, which is 2,000 to 730,000 times the kit bit's worst leakage at the six corners, while with every input low it leaks less than the kit bit (0.21 to 0.62 times). ``gefacmp:spec:pt12_errors`` holds the errors open as a finding.
+
+With every input low, both restoring adders leak less than the kit bit (0.40 to 0.53 and 0.28 to 0.55 times).
+
+At 155 C on the typical corner (the paper's upper temperature), the mirror, CPL and kit chains still make no error and keep full swing. Their carry delays grow by 2.1%, 3.7% and 4.4% against 27 C, and their leakage with every input low by 77, 98 and 86 times. The 12T chain makes the same 84 errors as at 27 C.
+
+The paper (Section V.1) found the mirror adder among the best in PDP at 22 nm and low supply. In SG13G2 at nominal supply and with the kit's own composition as the reference, the mirror adder wins on energy but not on delay, and its PDP ratio stays above 1 at every corner.
+
+Tables
+------
+
+doc/rca5_tables.rst holds every figure of every chain at every point, the ratios to the kit chain and the 155 C comparison. ``make study`` (benches/study.py) writes it from the last ``signoff run signoff/gefacmp.toml``. ``make study-check``, a step of CI after the sign-off, writes it again from CI's own run and fails unless every number lies within 1% of the committed one and every other word is equal.
