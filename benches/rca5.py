@@ -16,7 +16,7 @@ BITS = 5
 MIDDLE = 2
 EDGE_NS = 0.02
 OPTIONS = "method=trap chgtol=1e-16"
-STEP = "100p"
+STEP = "15p"
 REFERENCE = ("method=gear reltol=1e-4 chgtol=1e-16", "2p")
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the three reviews of the plan (DR-1 to DR-21), and each case of the second review, is listed with the test or run that covers it. A finding whose part is not built yet names the row of signoff/pending that holds it open. "signoff run" is ``signoff run signoff/gefacmp.toml`` as CI runs it.
+Each finding of the four reviews of the plan (DR-1 to DR-26), and each case of the second review, is listed with the test or run that covers it. A finding whose part is not built yet names the row of signoff/pending that holds it open. "signoff run" is ``signoff run signoff/gefacmp.toml`` as CI runs it.
 
 Findings
 --------
@@ -25,11 +25,11 @@ Findings
    * - DR-3
      - Chains, buffers and loads shared one supply, and the CPL rails overlapped.
      - The middle cell of each chain has its own supply source, each chain its own buffers, each CPL rail its own ideal source and inverter pair.
-     - Not built yet: ``release:bench:rca5``.
+     - The ``rca5`` bench of signoff run (benches/rca5.py) gives the middle cell of each chain its own supply source and a zero-volt source on its ground and on every signal pin, each chain its own drivers and loads, and each CPL rail its own complementary source and inverter pair. The bench stops when the currents into the middle cell do not balance to 0.1% of its supply current, so a pin that bypasses its source cannot go unseen. tests/test_rca5_measure.py reads the decks: the middle cell on its own supply and behind its sources, two inverters on every input and every load, and each CPL rail the complement of its true rail in every vector.
    * - DR-4
      - Pass cells lose swing on both sides, so slews, arcs and binding swing rows cannot be met.
      - Both levels are measured in every state and corner. Reduced-swing cells state ``levels`` and go into a second Liberty file per corner.
-     - ``make lib`` takes each output's level at rest in every node from an operating point and stops on a level further than 10% of VDD from its rail (tests/test_char_measure.py holds both sides of the limit); every window must then end within 2% of VDD of that level. It writes the lowest settled high and highest settled low of every output at every corner to doc/gefacmp_levels.rst, which ``[[rebuilt]]`` of signoff run holds to a fresh build. gefacmp_fa_pt12_1 keeps its swing at all six corners with ideal drivers: its lowest high is 92.6% of VDD (S at tt_1p20V_m40C) and its highest low 0.02%, so it needs neither ``levels`` nor the second Liberty file, and the ``logic`` check finds every output within 10% of its rail. tests/test_char_sim.py holds CO's high at ss_1p08V_m40C (94.6%) to a second simulation within 0.05% of VDD. Inside a chain it loses its carry high: with A high and B low at every bit, a rising carry driven by two inverters of inv_1 size through five extracted cells stands at 72%, 52% and 6% of VDD after one, two and three at tt_1p20V_27C, because every carry restorer draws its current through the pass devices and the driver ahead of it. tests/test_char_sim.py holds this as a listed miss (an expected failure that CI reports), and ``release:cell:gefacmp_fa_pt12_1`` names it; the 5-bit bench is to judge it with ``gefacmp:spec:pt12_errors``. The bench and the 9T adder are not built yet: ``release:bench:rca5``, ``release:cell:gefacmp_fa_pt9_1``. gefacmp_fa_cpl_1 restores every output through an inverter: the ``logic`` check of signoff run, with the cell's ``legal`` rail pairs, finds its outputs within 10% of a rail at all six corners, and doc/gefacmp_levels.rst gives 0.00% and 100.00% of VDD for S, S_N, CO and CO_N in every state at every corner, so it needs neither ``levels`` nor the second Liberty file. The mirror adder restores both levels: the ``logic`` check of signoff run finds its outputs within 10% of a rail at all six corners, and ``make lib`` stops unless every output ends every window within 2% of its rail at every index point and corner (tests/test_char_measure.py holds the limit from both sides).
+     - ``make lib`` takes each output's level at rest in every node from an operating point and stops on a level further than 10% of VDD from its rail (tests/test_char_measure.py holds both sides of the limit); every window must then end within 2% of VDD of that level. It writes the lowest settled high and highest settled low of every output at every corner to doc/gefacmp_levels.rst, which ``[[rebuilt]]`` of signoff run holds to a fresh build. gefacmp_fa_pt12_1 keeps its swing at all six corners with ideal drivers: its lowest high is 92.6% of VDD (S at tt_1p20V_m40C) and its highest low 0.02%, so it needs neither ``levels`` nor the second Liberty file, and the ``logic`` check finds every output within 10% of its rail. tests/test_char_sim.py holds CO's high at ss_1p08V_m40C (94.6%) to a second simulation within 0.05% of VDD. Inside a chain it loses its carry high: with A high and B low at every bit, a rising carry driven by two inverters of inv_1 size through five extracted cells stands at 72%, 52% and 6% of VDD after one, two and three at tt_1p20V_27C, because every carry restorer draws its current through the pass devices and the driver ahead of it. tests/test_char_sim.py holds this as a listed miss (an expected failure that CI reports), and ``release:cell:gefacmp_fa_pt12_1`` names it; on the rca5 bench of signoff run its chain gives 84 to 168 wrong bits of 570 at the six corners, and its stretch swing rows read a lowest high near 0% and a highest low of 85 to 88% of VDD, which ``gefacmp:spec:pt12_errors`` holds open as a finding. The binding swing rows of the mirror, CPL and kit chains are met at all six corners, every settled level within 0.02% of VDD of its rail. The 9T adder is not built yet: ``release:cell:gefacmp_fa_pt9_1``. gefacmp_fa_cpl_1 restores every output through an inverter: the ``logic`` check of signoff run, with the cell's ``legal`` rail pairs, finds its outputs within 10% of a rail at all six corners, and doc/gefacmp_levels.rst gives 0.00% and 100.00% of VDD for S, S_N, CO and CO_N in every state at every corner, so it needs neither ``levels`` nor the second Liberty file. The mirror adder restores both levels: the ``logic`` check of signoff run finds its outputs within 10% of a rail at all six corners, and ``make lib`` stops unless every output ends every window within 2% of its rail at every index point and corner (tests/test_char_measure.py holds the limit from both sides).
    * - DR-5
      - Input capacitance of a pass-through pin was taken at the largest load.
      - ``capacitance`` is measured under the conditions of signoff's capacitance deck, with both extremes in the ranges.
@@ -37,7 +37,7 @@ Findings
    * - DR-6
      - The benches ran the 155 C and supply rows at every corner and overran the budget.
      - One rca5 deck per corner holds every chain. The 155 C rows run at the typical corner, vmin at the typical corner and 27 C.
-     - The corner lists of those rows are in the locked limits, which the ``lock`` check of signoff run holds. The bench itself is not built yet: ``release:bench:rca5``, ``release:bench:vmin``.
+     - One ``[[bench]]`` entry, rca5, runs the four chains of a corner in parallel, one ngspice process and one thread each. The 155 C rows run at the typical corner only, as the locked limits say. The ``spec`` check of signoff run, which holds only this bench, took RCA5_CI_TIME on 2 cores in the CI of this change. The supply sweep is not built yet: ``release:bench:vmin``.
    * - DR-7
      - At low supply the nominal vector period measured slowness, not swing.
      - vmin bisects to 10 mV in one session, scales the period with the measured delay and judges settled levels.
@@ -57,7 +57,7 @@ Findings
    * - DR-11
      - Area and delay bounds were looser than the kit composition.
      - Area at most 47.1744 um2 (single rail) and 56.2464 um2 (CPL); carry delay at most 300 ps for restoring adders.
-     - Area: the ``spec`` rows fa_mirror_area and fa_pt12_area of signoff run pass for gefacmp_fa_mirror_1 and gefacmp_fa_pt12_1. Delay: ``gefacmp:spec:mirror_carry_delay`` (bench not built yet).
+     - Area: the ``spec`` rows fa_mirror_area, fa_pt12_area and fa_cpl_area of signoff run pass. Delay: on the rca5 bench of signoff run, mirror_carry_delay and cpl_carry_delay are met at all six corners, at most 261.4 ps and 278.4 ps (doc/study.rst).
    * - DR-12
      - A rebuilt view was compared with itself.
      - Every Makefile target writes under build/; only ``make views`` writes lef/, lib/ and verilog/. The corners' ``lib`` entries read build/lib.
@@ -69,7 +69,7 @@ Findings
    * - DR-14
      - Power of a pass cell read at its own supply pin misses the current from its input drivers.
      - The middle cell's power is the sum of V times I over all its ports, the kit chain's included.
-     - In char/, the leakage of every node sums V times I over the supply and every input source, as the ``arcs`` check of signoff run does, and doc/gefacmp_levels.rst gives for gefacmp_fa_pt12_1 the power of each node from VDD and from its inputs and the current into each pin: with H or CO high the restorers draw 17 to 47 uA through an input, 18 to 103 uW, against under 11 nW from VDD. tests/test_char_sim.py holds that current at ss_1p08V_m40C to a second simulation within 1%. The bench's power over all ports is not built yet: ``release:case:pass_cell_port_power``, ``release:bench:rca5``.
+     - In char/, the leakage of every node sums V times I over the supply and every input source, as the ``arcs`` check of signoff run does, and doc/gefacmp_levels.rst gives for gefacmp_fa_pt12_1 the power of each node from VDD and from its inputs and the current into each pin: with H or CO high the restorers draw 17 to 47 uA through an input, 18 to 103 uW, against under 11 nW from VDD. tests/test_char_sim.py holds that current at ss_1p08V_m40C to a second simulation within 1%. On the rca5 bench, every figure of power of the middle cell, the kit bit's included, sums V times I over its supply and every signal pin (doc/study.rst), and its worst settled state draws 25.6 to 53.8 uW on the 12T chain. tests/test_rca5_sim.py holds it: on the 12T chain at tt_1p20V_27C the middle cell takes 36.97 uW over all ports against 1.00 uW from its supply over the walk, and 51.46 uW against 3.40 nW in state 101, while the kit bit's pins carry -0.03% of its walk power.
    * - DR-15
      - The CPL adder draws keeper current while CI waits at a spacer.
      - Each CPL input pair is fed from the true rail and a kit inverter of it; dualrail4 reports the supply current while inputs wait.
@@ -77,7 +77,7 @@ Findings
    * - DR-16
      - A PDP window that ends at CO misses the sum's energy and favours the mirror adder.
      - PDP ratios use power averaged over the whole walk, with the windowed figure beside it.
-     - Not built yet: ``release:case:pdp_whole_walk``, ``release:bench:rca5``.
+     - The PDP ratio rows of rca5 read pdp_walk_aj, the whole walk's power of the middle cell times its carry delay, with the same walk and period for every chain at a corner, and the bench prints the windowed power_window_uw and pdp_aj beside it (doc/study.rst). tests/test_rca5_measure.py holds both products to their definitions on a short walk.
    * - DR-17
      - The budget took a cell's drawn checks from a throwaway inverter and had no line for pin access.
      - The budget is redone from the first cell's measured CI with a line for pin access, which is made cheaper without dropping an offset or orientation.
@@ -89,20 +89,40 @@ Findings
    * - DR-19
      - pdp_aj over the whole walk scaled with the vector period and was not the paper's product.
      - pdp_aj is the windowed power times the carry delay; the ratio rows use pdp_walk_aj at one corner, and energy_fj compares corners.
-     - Not built yet: ``release:bench:rca5``, ``release:case:pdp_whole_walk``.
+     - pdp_aj is power_window_uw times carry_delay_ps, the paper's product, and pdp_walk_aj is power_uw times carry_delay_ps; energy_fj, per vector over the walk, is the figure that compares corners (doc/study.rst). tests/test_rca5_measure.py holds each figure to its definition on a short walk.
    * - DR-20
      - A CI-to-CO mean over transitions that CI does not cause, such as 001 to 110, reads far below the true delay.
      - Only the 12 transitions whose new state has A unlike B and whose CI changes enter carry_delay_ps, and a test covers 001 to 110.
-     - Not built yet: ``release:bench:rca5``.
+     - benches/walk.py counts only transitions whose new state has A unlike B and whose CI and CO change, 6 rising and 6 falling over the 57-vector walk. tests/test_rca5_measure.py holds the count, keeps 001 to 110 and 110 to 011 out of a walk that contains them, and takes CO at its last crossing after a glitch from A and B.
    * - DR-21
      - Transient settings were approved on delay and energy alone, and chgtol was larger than the charge of a node at low supply.
      - The bench's settings are held to a 2 ps Gear reference in settled levels too, on a pass-transistor chain at ss_1p08V_m40C, and vmin scales chgtol with the supply.
-     - Not built yet: ``release:bench:rca5``, ``release:bench:vmin``. The characteriser's own settings were held to a Gear reference in delay, transition, energy and charge (doc/characterisation.rst), and its windows must end within 2% of a rail.
+     - tests/test_rca5_sim.py holds the bench's settings (trapezoidal, ``chgtol=1e-16``, a 15 ps step limit) to Gear with reltol=1e-4 and a 2 ps step on the 12T chain at ss_1p08V_m40C: energy within 1% (0.016% found), every settled level within 0.5% of VDD (0.06%), and every crossing of half VDD within 2 ps or 1% (worst 0.74 of its limit). With a 100 ps limit 11 of 214 crossings missed it, so the limit was tightened, not the test (doc/study.rst, Accuracy). The supply sweep is not built yet: ``release:bench:vmin``. The characteriser's own settings were held to a Gear reference in delay, transition, energy and charge (doc/characterisation.rst), and its windows must end within 2% of a rail.
+   * - DR-22
+     - A long carry restorer would stretch the 12T adder's CO fall past its tables and past its 10 nm fault.
+     - The CO fall of a re-sized schematic is simulated at 0.001 and 0.0234 pF at ss_1p08V_m40C before a length is taken, settle_ns and max_capacitance are recorded, and the fault shortens one device by just past 1% of its own length.
+     - The 12T adder is not re-sized yet, so its restorer is still 0.52 um long and the 10 nm fault is past 1% of it: ``release:cell:gefacmp_fa_pt12_1``.
+   * - DR-23
+     - The sizing sweep ranked on figures that cannot see a restorer's cost and would pick the slowest cell.
+     - The sweep runs at a fixed period at three corners, tabulates the worst delay and settling over all 56 transitions, keeps only points that meet every binding row at the slowest corner with a 5% margin, and ranks on energy.
+     - Neither the 12T nor the mirror adder is re-sized yet: ``release:cell:gefacmp_fa_pt12_1``, ``release:cell:gefacmp_fa_mirror_1``. The rca5 bench that the sweep is to run now exists.
+   * - DR-24
+     - A page that names its commit never equals its rebuild, and the bench's figures exist only after signoff run.
+     - A datasheet names its corner files and command with digests of what it read. The rca5 figures live on the study page, written by ``make study`` from the run, and a CI step fails when the committed tables differ.
+     - ``make study`` writes doc/rca5_tables.rst from the folders of the last signoff run and names its verdict, never a commit, date or host. ``make study-check``, a step of .ci/run after the sign-off, writes them again and fails unless every number lies within 1% of the committed one and every other word is equal. tests/test_study.py holds the comparison just inside and just past 1% in both directions, a count that moves by one, and a missing point, line or figure. The datasheets are not written yet: ``release:datasheets``.
+   * - DR-25
+     - Two more cells would push CI past 60 minutes.
+     - The budget is redone from measured per-cell costs, and drive and variant cells join CI only when a measured first-release run leaves room.
+     - No drive or variant cell is drawn. .ci/run prints each step's wall time, and the CI of this change is the measured run against which the next cells are judged (doc/characterisation.rst, Run time).
+   * - DR-26
+     - Drive and variant cells could be drawn before the central cells route.
+     - A central cell may be re-sized in place at any time; drive and variant cells wait for the same gate as the core cells.
+     - No drive or variant cell is drawn, and the block is not built yet: ``release:block:gefacmp_dr_add4``.
 
 Cases of the second review
 --------------------------
 
-The three cases were found by reading the plan and the specification. Each concerns a bench or block that is not built, so no simulation was run for them yet, and each rule is held in the description above and in signoff/pending.
+The three cases were found by reading the plan and the specification. The first and third concern the rca5 bench, which now runs in signoff run; the second concerns the block, which is not built.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +135,7 @@ The three cases were found by reading the plan and the specification. Each conce
    * - 1
      - With A, B and CI high the 12T adder holds CO high through a pMOS from an input while its restorer pulls it low, so the steady current comes from an input driver and the middle cell's own supply reads nanowatts.
      - DR-14
-     - Not built yet: ``release:case:pass_cell_port_power``.
+     - tests/test_rca5_sim.py: in state 101 the 12T middle cell draws 51.46 uW over all ports against 3.40 nW from its supply at tt_1p20V_27C, and the rca5 bench reads every figure of power over all ports, so ``pt12_leakage_worst_vs_kit`` reads 2,000 to 730,000 at the six corners.
    * - 2
      - With A and B valid and unequal and CI at a spacer, both CPL carry nodes are pulled low and both keepers conduct for as long as CI waits.
      - DR-15
@@ -123,4 +143,4 @@ The three cases were found by reading the plan and the specification. Each conce
    * - 3
      - Power averaged over the CI-to-CO delay misses the mirror adder's sum energy, which falls after CO, so its PDP ratio reads low.
      - DR-16
-     - Not built yet: ``release:case:pdp_whole_walk``.
+     - The PDP ratio rows of rca5 read pdp_walk_aj, whole-walk power times carry delay with the same walk and period for every chain at a corner (doc/study.rst). Its windowed product would read 0.84 to 0.86 times the kit's, against 1.10 to 1.16 for the whole walk.
