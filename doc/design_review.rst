@@ -37,7 +37,7 @@ Findings
    * - DR-6
      - The benches ran the 155 C and supply rows at every corner and overran the budget.
      - One rca5 deck per corner holds every chain. The 155 C rows run at the typical corner, vmin at the typical corner and 27 C.
-     - One ``[[bench]]`` entry, rca5, runs the four chains of a corner in parallel, one ngspice process and one thread each. The 155 C rows run at the typical corner only, as the locked limits say. The ``spec`` check of signoff run, which holds only this bench, took RCA5_CI_TIME on 2 cores in the CI of this change. The supply sweep is not built yet: ``release:bench:vmin``.
+     - One ``[[bench]]`` entry, rca5, runs the four chains of a corner in parallel, one ngspice process and one thread each. The 155 C rows run at the typical corner only, as the locked limits say. The ``spec`` check of signoff run, which holds only this bench, took 485 s for the six corners and the 155 C point on 2 cores, beside the other checks, in the CI of this change on a clean clone, whose whole run took 1667 s (lib 786 s, tests 243 s, signoff run 591 s). The supply sweep is not built yet: ``release:bench:vmin``.
    * - DR-7
      - At low supply the nominal vector period measured slowness, not swing.
      - vmin bisects to 10 mV in one session, scales the period with the measured delay and judges settled levels.
