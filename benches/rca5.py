@@ -208,7 +208,7 @@ def figures(waves, leakage, topology, states, period, vdd):
 
 
 def run_chain(folder, text):
-    """One chain in its own ngspice process and folder; returns its raw vectors."""
+    """One chain in its own ngspice process and folder; returns its raw vectors and its leakage in each state."""
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("rca5.raw", "ngspice.log"):
         (folder / stale).unlink(missing_ok=True)

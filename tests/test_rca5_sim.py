@@ -9,7 +9,7 @@ import numpy
 import pytest
 
 from benches import measure, rca5, walk
-from char import boolean, liberty
+from char import boolean, deck, liberty
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -64,11 +64,10 @@ class CheckError(Exception):
 # inputs of the runs
 
 def kit_models():
-    root = os.environ.get("PDK_ROOT")
-    models = pathlib.Path(root or "") / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-    if not root or not models.is_file():
-        pytest.fail(f"no ihp-sg13g2 ngspice models under PDK_ROOT={root!r}")
-    return models
+    try:
+        return deck.kit_root() / "models" / "cornerMOSlv.lib"
+    except deck.DeckError as error:
+        pytest.fail(str(error))
 
 
 def kit_liberty_path():
