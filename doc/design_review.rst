@@ -17,11 +17,11 @@ Findings
    * - DR-1
      - CI of bit 0 returns to a spacer while A0 and B0 are valid and go is high, so both rails of the carry set.
      - Each output rail's gefacmp_c2p_1 is enabled by go and not the other rail's Q. The dual-rail bench returns spacers one bit at a time in several orders and counts invalid words in both phases.
-     - gefacmp_c2p_1, whose A input takes go and not the other rail's Q, is drawn and passes every cell check of signoff run at six corners. The block and its bench are not built yet: ``release:block:gefacmp_dr_add4``, ``release:bench:dualrail4``, ``gefacmp:spec:dualrail_invalid``.
+     - gefacmp_dr_add4 (block/gefacmp_dr_add4.v) enables each output rail's gefacmp_c2p_1 by a sg13g2_nor2b_1 of go and the other rail's Q. tests/test_block_sim.py runs the block's Icarus testbench at two corners over all 512 words in four return orders and counts wrong values and both-rails-high bits in both phases (none), and applies tests/faults/dr_add4_no_other_rail.patch, which gives one rail go alone, and the testbench fails on it with both rails high in the return phase. The transistor-level bench is not built yet: ``release:bench:dualrail4``, ``gefacmp:spec:dualrail_invalid``.
    * - DR-2
      - The block named core cells that had no views, so it could never route.
      - The first block uses kit OR gates, gefacmp_c2r_1 trees and a bank of mirror and 12T adders. Each core cell joins the block when it is drawn.
-     - gefacmp_c2r_1, gefacmp_c2p_1 and gefacmp_fa_pt12_1 are drawn and pass every cell check of signoff run, so four of the five central cells now exist. The block is not built yet: ``release:block:gefacmp_dr_add4``, ``gefacmp:routed``.
+     - gefacmp_dr_add4 uses kit OR gates, trees of gefacmp_c2r_1 and a bank of mirror and 12T ripples, and the ``routed`` check of signoff run passes it with all five central cells as now drawn (DRC clean, LVS matched). The later core cells are not drawn yet and join the block when they are.
    * - DR-3
      - Chains, buffers and loads shared one supply, and the CPL rails overlapped.
      - The middle cell of each chain has its own supply source, each chain its own buffers, each CPL rail its own ideal source and inverter pair.
@@ -53,7 +53,7 @@ Findings
    * - DR-10
      - The matched-delay margin ignored wire load and could be removed by buffer removal.
      - The margin is at least 15% of the matched delay with routed wire load; delay cells are dont_touch; OpenSTA checks go against the CPL outputs.
-     - Not built yet: ``gefacmp:spec:dualrail_margin``, ``release:block:gefacmp_dr_add4``.
+     - block/post_synth.tcl sets dont_touch on the delay cells and their nets, and ``make block`` fails unless the final database holds them with their masters and nets (block/netlist.py, tests/test_block_netlist.py). ``make block`` prints the routed wire capacitance of go and of every CPL output (block/wirecap.py, compared with OpenSTA's reading of the same SPEF in tests/test_block_wirecap.py). The margin with that load and the OpenSTA data check are not built yet: ``gefacmp:spec:dualrail_margin``, ``release:block:gefacmp_dr_add4``, ``release:bench:dualrail4``.
    * - DR-11
      - Area and delay bounds were looser than the kit composition.
      - Area at most 47.1744 um2 (single rail) and 56.2464 um2 (CPL); carry delay at most 300 ps for restoring adders.
@@ -85,7 +85,7 @@ Findings
    * - DR-18
      - The resizer may swap or buffer gefacmp cells, so the routed block is not the circuit that the benches simulate, and the 12T bank's restorer current reaches the block's supply.
      - Every gefacmp instance is dont_touch, ``make block`` fails when instances or masters differ from the structural Verilog, and the waiting current is read on the dual-rail part's supply.
-     - Not built yet: ``release:block:gefacmp_dr_add4``, ``release:case:cpl_spacer_wait_current``.
+     - block/post_synth.tcl sets dont_touch on every instance and on the signal nets of every gefacmp cell. ``make block`` fails unless every instance of the structural Verilog is in the final database with its master, and the pins are grouped into nets as in the source, and it lists the cells the flow added and fails on any that is not fill, decap, tie, antenna or a port buffer (block/netlist.py). tests/test_block_netlist.py covers a swapped adder, a removed instance, a buffer on a carry net, a short and an added inverter. The waiting current on the dual-rail part's supply is not built yet: ``release:case:cpl_spacer_wait_current``.
    * - DR-19
      - pdp_aj over the whole walk scaled with the vector period and was not the paper's product.
      - pdp_aj is the windowed power times the carry delay; the ratio rows use pdp_walk_aj at one corner, and energy_fj compares corners.

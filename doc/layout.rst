@@ -56,6 +56,14 @@ These follow from the kit's rules and the envelope, and every cell keeps them.
    * - Contact to gate
      - 0.11, so a contacted pitch of 0.51
      - Cnt.f
+   * - Metal2 and Metal4 from the rail centres
+     - at least 0.355
+     - M2.b and M4.b, 0.21 to the 0.29 um tall pads of the via stacks that a power grid drops onto the rails under each strap
+   * - Metal3 and Metal5 from the rail centres
+     - at least 0.31
+     - M3.b and M5.b, 0.21 to the 0.20 um tall pads of the same stacks
+
+``make lef`` checks the two clearance rows on every LEF it writes (layout/clearance.py) and fails when a cell breaks them. They were found on the routed block. The CPL adder then joined A_N and CI_N on Metal2 over the VSS rail, and KLayout's deck found a Metal2 spacing error of 0.05 um between that wire and a via pad of the platform's grid where a TopMetal1 strap crossed the cell. Those joins now run on Metal3 at the height of the Via1 pads.
 
 Metal1 carries the pins. Each input and output has at least one landing of 0.29 by 0.21 um or more for a Via1, clear of the other nets by 0.18 um, because a Metal1 line of 0.16 um admits no via next to a neighbour at minimum space. ``make pins`` proves this with the router's own pin access at every offset of the 0.42 um Metal2 tracks. Before the router runs, the step refuses an obstruction on a metal or cut layer that shares area with a pin shape on the same layer; an obstruction may touch a pin at an edge or a corner.
 

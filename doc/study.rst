@@ -123,11 +123,11 @@ The kit's composition is the fastest chain at every corner, 105.0 to 172.3 ps, a
      - 0.403 to 0.526
      - 0
    * - gefacmp_fa_cpl_1
-     - 159.3 to 278.4
+     - 159.4 to 278.6
      - 1.518 to 1.616
-     - 1.062 to 1.106
-     - 1.632 to 1.716
-     - 1.393 to 1.429
+     - 1.062 to 1.105
+     - 1.631 to 1.716
+     - 1.391 to 1.429
      - 0.283 to 0.554
      - 0
    * - gefacmp_fa_pt12_1
@@ -153,7 +153,7 @@ The mirror adder meets every binding row at every corner (carry delay at most 26
 
 The windowed product favours the mirror adder exactly as the design review's DR-16 foresaw: over the carry windows alone its PDP reads 0.84 times the kit's, because its sum switches after its carry and outside the window, while the kit's sum is one XOR from CI. The ratio rows therefore read the whole walk.
 
-The CPL adder also meets every binding row (at most 278.4 ps at ss_1p08V_27C), with its carry 1.52 to 1.62 times slower than the kit's and its energy 6 to 11% higher, so its whole-walk PDP is 1.63 to 1.72 times the kit's. Each rising internal carry node is charged through an nMOS pass device that stops a threshold below VDD and is finished by its keeper, the finding already recorded with its five-bit propagate chain (tests/test_cpl_chain.py).
+The CPL adder also meets every binding row (at most 278.6 ps at ss_1p08V_27C), with its carry 1.52 to 1.62 times slower than the kit's and its energy 6 to 11% higher, so its whole-walk PDP is 1.63 to 1.72 times the kit's. Each rising internal carry node is charged through an nMOS pass device that stops a threshold below VDD and is finished by its keeper, the finding already recorded with its five-bit propagate chain (tests/test_cpl_chain.py).
 
 A chain of 12T adders does not ripple at any corner. Of its 570 settled sum and carry bits, 84 differ from the full adder at five corners, 112 at tt_1p20V_m40C and 168 at ss_1p08V_m40C, and its carry crosses half VDD in at most 2 of the 12 counted transitions, so it prints no carry delay and no PDP. Each carry restorer draws its current through the pass devices and the drivers ahead of it. The same current shows in its settled states: the middle cell draws 25.6 to 53.8 uW through its ports in its worst state, which is 2,000 to 730,000 times the kit bit's worst leakage at the six corners, while with every input low it leaks less than the kit bit (0.21 to 0.62 times). ``gefacmp:spec:pt12_errors`` holds the errors open as a finding.
 

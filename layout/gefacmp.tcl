@@ -8,7 +8,7 @@ namespace eval gefacmp {
     variable width 0
     variable sites 0
     variable cell ""
-    namespace export rect cut via1
+    namespace export rect cut via1 via2
 }
 
 proc gefacmp::rect {layer x0 y0 x1 y1} {
@@ -25,6 +25,10 @@ proc gefacmp::cut {type x y} {
 # via1 region; Magic insets the 0.19 um cut by 0.005 um
 proc gefacmp::via1 {x y} {
     rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
+proc gefacmp::via2 {x y} {
+    rect via2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
 }
 
 proc gefacmp::start {cell sites} {

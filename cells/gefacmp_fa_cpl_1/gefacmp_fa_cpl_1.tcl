@@ -11,11 +11,11 @@
 # on poly, so that CX and CXN stay within the carry devices.
 # Four Metal1 rows in the channel carry H and HN, then the local nets;
 # every drain that leaves its strip rises on Metal2. A and CI join along
-# their N strips on Metal1, A_N and CI_N on Metal2 over the VSS rail.
+# their N strips on Metal1, A_N and CI_N on Metal3 above their Via1 pads.
 
 source [file join [file dirname [info script]] .. .. layout gefacmp.tcl]
 gefacmp::start gefacmp_fa_cpl_1 24
-namespace import gefacmp::rect gefacmp::cut gefacmp::via1
+namespace import gefacmp::rect gefacmp::cut gefacmp::via1 gefacmp::via2
 
 set row(H) 1.42
 set row(HN) 1.79
@@ -155,14 +155,16 @@ foreach x {0.255 2.295 3.315 7.655} {
 rect metal1 0.175 0.91 2.375 1.12
 rect metal1 3.235 0.91 7.735 1.12
 
-# A_N and CI_N joined on Metal2 over the VSS rail
+# A_N and CI_N joined on Metal3. Metal2 stays 0.355 um clear of the rail
+# centres, where a power grid drops its via stacks onto the rails.
 foreach x {1.275 5.445 6.465 8.675} {
     nlow $x
-    riser $x 0.105 0.725
+    via2 $x $low
+    rect metal2 [expr {$x - 0.145}] 0.515 [expr {$x + 0.145}] 1.02
 }
 nbar 8.675
-rect metal2 1.13 0.105 5.59 0.305
-rect metal2 6.32 0.105 8.82 0.305
+rect metal3 1.13 0.52 5.59 0.72
+rect metal3 6.32 0.52 8.82 0.72
 
 # rails
 foreach x {4.38 10.605} {

@@ -4,7 +4,7 @@ gefacmp is a cell library for the IHP SG13G2 process. It holds rival full adders
 
 ## Use
 
-The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, Magic 8.3, netgen, ngspice 45, KLayout, OpenROAD and the `signoff` command, which is the project's sign-off. Set-up, build, characterisation and sign-off of every cell:
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, Magic 8.3, netgen, ngspice 45, KLayout, OpenROAD, OpenSTA, Icarus Verilog and the `signoff` command, which is the project's sign-off. Set-up, build and characterisation of every cell, the routed block, and the sign-off:
 
 ```
 make setup all pins signoff study-check
@@ -37,6 +37,10 @@ A case that fails and is kept as a listed miss is marked as an expected failure,
 
 The area is that of the cell boundary, from the `signoff run` of CI, and the stretch goal is the specification's, which `signoff` reads at the bounding box (the boundary with the NWell and rail overhang). The 12T adder misses its stretch area goal (18.144 um2), because its crossing nets need three Metal1 tracks and Metal2 in the channel. Its outputs are driven through pass devices, so their settled highs stand at 92.6 to 95.4% of VDD, and its restorers draw 17 to 47 uA from an input driver whenever H or CO is high (doc/gefacmp_levels.rst, written by `make lib`). Those currents add up along a carry chain: a rising carry propagated through five cells from an inv_1-sized driver falls to 6% of VDD by the third cell at tt 1.20 V 27 C, so the cell does not ripple at the typical corner (a listed miss in tests/test_char_sim.py, and a finding in signoff/pending). The CPL adder meets its stretch goal at the boundary (43.546 against 45.36 um2), but not at the bounding box (52.68 um2), which no cell over 20 sites can meet; signoff/pending holds that as a 'tool:' row. Its outputs are restored and settle at 0.00% and 100.00% of VDD in every state at every corner (doc/gefacmp_levels.rst). In a five-bit propagate chain of extracted cells (tests/test_cpl_chain.py) its carry takes 152 ps at tt 1.20 V 27 C and 265 ps at ss 1.08 V -40 C, against 108 ps and 173 ps for the kit composition, because each rising internal carry node is charged through an nMOS pass device that stops a threshold below VDD and is finished by its keeper; that is a listed miss and a finding in signoff/pending, and the 5-bit bench is to judge its rows. The C-elements miss their stretch area goals (14.5152 and 12.7008 um2), because their hold devices read an inverter of their own, apart from the output inverter, so that neither the hold nor the shortest reset pulse depends on the load on Q; signoff/pending gives the figures. On the paper's 5-bit ripple bench, where every cell is extracted from its layout, the kit's cells included (doc/study.rst), the mirror and CPL adders meet their binding rows at every corner but lose to the kit's own composition: their carry delay is 1.45 to 1.52 and 1.52 to 1.62 times the kit chain's, and their power-delay product over the whole walk 1.10 to 1.16 and 1.63 to 1.72 times. A chain of 12T adders does not ripple at any corner. The Liberty files lib/gefacmp_CORNER.lib cover tt at 1.20 V and ss at 1.08 V, each at -40, 27 and 125 C (doc/characterisation.rst). The other cells of the first release are listed in signoff/pending until they are drawn.
 
+## Block
+
+gefacmp_dr_add4 (doc/block.rst) is a 4-bit dual-rail adder of four gefacmp_fa_cpl_1 with input and output completion by kit OR gates and trees of gefacmp_c2r_1, output rails of gefacmp_c2p_1, and a bank of 4-bit ripples of the mirror and 12T adders. `make block` places and routes it with OpenROAD-flow-scripts on the ihp-sg13g2 platform, fails unless the final database holds every instance of block/gefacmp_dr_add4.v with its master and nets, lists the cells that the flow added and prints the routed wire capacitance of go and of every CPL output. The `routed` check of `signoff run` passes it with every drawn cell. Its Icarus testbench (`make block-sim`) runs all 512 input words through the four-phase protocol in four orders, timed by an SDF from the Liberty files, with no wrong value and no output bit with both rails high at tt and ss. The transistor-level dual-rail bench, which is to judge the matched delay with the routed wire load, is not built yet.
+
 ## Layout
 
 | path | contents |
@@ -48,10 +52,12 @@ The area is that of the cell boundary, from the `signoff run` of CI, and the str
 | layout/ | row frame, shapes and pins shared by the layout scripts; LEF and pin access scripts |
 | char/ | the characteriser, which writes Liberty, and the Verilog generator |
 | benches/ | the 5-bit ripple bench rca5, which `signoff run` executes at every corner, and the generator of the study's tables |
+| block/ | structural Verilog, flow configuration and testbench of the routed block gefacmp_dr_add4, and the checks of `make block` |
 | lef/, lib/, verilog/ | committed views, rebuilt by `make views` |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/faults/ | planted faults, each a patch that a `[[fault]]` entry of signoff/gefacmp.toml applies to a copy |
 | doc/characterisation.rst | how the Liberty files are made, and their accuracy |
+| doc/block.rst | the routed block, its flow, checks and results |
 | doc/study.rst | every adder against the kit's composition on the 5-bit ripple bench, with its tables in doc/rca5_tables.rst |
 | doc/design_review.rst | design review findings and what covers each |
 
@@ -61,11 +67,13 @@ The area is that of the cell boundary, from the `signoff run` of CI, and the str
 |---|---|
 | setup | installs the Python packages of requirements.txt |
 | layout | GDS and .mag of each cell in build/gds and build/mag; `make CELL=NAME layout` draws one |
-| lef | LEF of each cell in build/lef |
+| lef | LEF of each cell in build/lef, refused when Metal2 to Metal5 come nearer a rail than a power grid's via stacks allow |
 | pins | pin access of every committed LEF by OpenROAD's router, at all seven offsets of the 0.42 um Metal2 tracks, in four orientations, after refusing any obstruction that shares area with a pin of its own layer |
 | extract | extracted netlists in build/extracted, by `signoff extract`, of every cell and of the kit cells that the chain tests use |
 | lib | Liberty of every cell at each corner in build/lib, from ngspice on the extracted netlists; `THREADS=N` runs N at once |
 | verilog | Verilog of each cell in build/verilog, with specify delays from the typical Liberty |
+| block | the routed block in build/block (6_final.odb, 6_final.gds, 6_final.spef), from build/lef, build/gds and build/lib; `THREADS=N` gives the flow N threads |
+| block-sim | the block's Icarus testbench at tt and ss in build/block_sim |
 | views | copies build/lef, build/lib and build/verilog over lef/, lib/ and verilog/ |
 | signoff | `signoff run signoff/gefacmp.toml` |
 | study | the study's tables in build/study/rca5_tables.rst, from the last `signoff run` |
