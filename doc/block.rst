@@ -69,7 +69,7 @@ After the flow, block/instances.tcl lists every instance of the final database w
 Results
 -------
 
-From ``make block`` in the working tree of this change (OpenROAD-flow-scripts on 2 threads), and ``signoff run signoff/gefacmp.toml --only routed`` on its result.
+From the ``block`` step and the ``signoff run signoff/gefacmp.toml`` of this change's CI on a clean clone held to 2 cores.
 
 .. list-table::
    :header-rows: 1
@@ -82,9 +82,9 @@ From ``make block`` in the working tree of this change (OpenROAD-flow-scripts on
    * - Added by the flow
      - 159 sg13g2_decap_* and 44 sg13g2_fill_*, no tie cell, antenna cell or port buffer
    * - ``routed``
-     - every row cell used as now drawn, KLayout DRC clean, 1084 devices matched by LVS
-   * - Flow time
-     - 81 s on 2 threads, of which the check and the capacitance report take about 3 s
+     - every row cell used as now drawn, KLayout DRC clean, 1056 devices matched by LVS, in 182 s beside the other checks
+   * - ``make block``
+     - 80 s, the flow, the netlist check and the capacitance report together
 
 .. list-table:: Routed wire capacitance (fF), ground and coupling
    :header-rows: 1

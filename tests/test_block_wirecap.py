@@ -7,6 +7,7 @@ import subprocess
 import pytest
 
 from block import wirecap
+from kit_files import kit_liberty_path
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests" / "fixtures" / "block"
@@ -168,15 +169,6 @@ def test_missing_file_fails(tmp_path):
 
 # a second reader: OpenSTA
 
-def kit_liberty():
-    root = os.environ.get("PDK_ROOT")
-    path = pathlib.Path(root or "") / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
-    path = path / "sg13g2_stdcell_typ_1p20V_25C.lib"
-    if not root or not path.is_file():
-        pytest.fail(f"no typical sg13g2_stdcell Liberty under PDK_ROOT={root!r}")
-    return path
-
-
 def sta_wire_capacitance(tmp_path, nets, coupling_factor):
     """OpenSTA's wire capacitance of each net in fF, with coupling capacitors grounded at the given factor."""
     if shutil.which("sta") is None:
@@ -187,7 +179,7 @@ def sta_wire_capacitance(tmp_path, nets, coupling_factor):
     script = tmp_path / f"wirecap_{coupling_factor}.tcl"
     reports = "\n".join(f"report_net -digits 6 {{{net}}}" for net in nets)
     script.write_text(
-        f"read_liberty {kit_liberty()}\n"
+        f"read_liberty {kit_liberty_path()}\n"
         f"read_liberty {PROJECT_LIBERTY}\n"
         f"read_verilog {FINAL_VERILOG}\n"
         "link_design gefacmp_dr_add4\n"

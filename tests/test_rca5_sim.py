@@ -10,6 +10,7 @@ import pytest
 
 from benches import measure, rca5, walk
 from char import boolean, deck, liberty
+from kit_files import kit_liberty_path
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -68,15 +69,6 @@ def kit_models():
         return deck.kit_root() / "models" / "cornerMOSlv.lib"
     except deck.DeckError as error:
         pytest.fail(str(error))
-
-
-def kit_liberty_path():
-    root = os.environ.get("PDK_ROOT")
-    path = pathlib.Path(root or "") / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
-    path = path / "sg13g2_stdcell_typ_1p20V_25C.lib"
-    if not root or not path.is_file():
-        pytest.fail(f"no typical sg13g2_stdcell Liberty under PDK_ROOT={root!r}")
-    return path
 
 
 def write_header(path, process, temp):
