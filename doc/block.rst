@@ -60,7 +60,7 @@ Circuit
 Flow
 ----
 
-``make block`` runs the flow with block/config.mk, after ``make layout lef lib``. The platform reads the gefacmp Liberty from ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, and the LEF and GDS from build/, so the block is always built from the cells as just drawn. The die is 90.72 by 94.50 um with a core of 55.20 by 56.70 um, the least that the platform's power grid accepts. The constraints (block/gefacmp_dr_add4.sdc) set a virtual clock of 5 ns with zero input and output delay, so that the placer and router see every port-to-port path.
+``make block`` runs the flow with block/config.mk, after ``make layout lef lib``. The platform reads the gefacmp Liberty from ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, and the LEF and GDS from build/, so the block is always built from the cells as just drawn. The die is 90.72 by 94.50 um with a core of 55.20 by 56.70 um, a little over the 53.6 um each way that the platform's power grid needs. The constraints (block/gefacmp_dr_add4.sdc) set a virtual clock of 5 ns with zero input and output delay, so that the placer and router see every port-to-port path.
 
 block/post_synth.tcl connects the supplies and then sets dont_touch on every instance of the structural netlist, and on the signal nets of every gefacmp cell and of the matched delay. The power grid skips dont_touch instances, so the supplies must be connected first. The flow's buffer removal takes out delay cells that are not dont_touch (the notes on the toolchain), and with dont_touch on the instances alone the timing-driven placer stopped on a buffer it could not insert on a carry net of the 12T ripple.
 
@@ -139,7 +139,7 @@ block/tb_gefacmp_dr_add4.v runs the block's structural netlist with the cells' V
    * - d
      - a permutation drawn for each word from a fixed seed
 
-Inputs that arrive or return one at a time are 0.15 ns apart. On every change of an output, the testbench counts a bit that shows the wrong valid value and a bit with both rails high, each in the valid and in the return phase, and it counts a handshake that does not complete within 50 ns. The bank's sums are checked 20 ns after each word, because the 12T ripple's Liberty gives its carry up to 3.4 ns a cell at tt. The smallest time from the last change of any CPL output to go rising is reported as the margin.
+Inputs that arrive or return one at a time are 0.15 ns apart. On every change of an output, the testbench counts a bit that shows the wrong valid value and a bit with both rails high, each in the valid and in the return phase, and it counts a handshake that does not complete within 50 ns. The bank's sums are checked 20 ns after each word, because the 12T adder's Liberty gives A to CO up to 3.4 ns at tt. The smallest time from the last change of any CPL output to go rising is reported as the margin.
 
 .. list-table:: ``python3 -m block.simulate`` on this change
    :header-rows: 1
