@@ -94,8 +94,7 @@ block: check-env
 	  WORK_HOME=$(CURDIR)/$(BLOCK_FLOW) GEFACMP_ROOT=$(CURDIR) NUM_CORES=$(THREADS) \
 	  > $(BLOCK)/flow.log 2>&1 || { tail -n 40 $(BLOCK)/flow.log >&2; exit 1; }
 	@grep -h "dont_touch on" $(BLOCK_FLOW)/logs/ihp-sg13g2/gefacmp_dr_add4/base/1_synth.log
-	@cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v \
-	  $(BLOCK_RESULTS)/6_final.spef $(BLOCK)/
+	@cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.spef $(BLOCK)/
 	@GEFACMP_ODB=$(BLOCK)/6_final.odb GEFACMP_INSTANCES=$(BLOCK)/6_final.instances \
 	  openroad -exit -no_init -log $(BLOCK)/instances.log block/instances.tcl > /dev/null 2>&1 \
 	  || { tail -n 20 $(BLOCK)/instances.log >&2; exit 1; }

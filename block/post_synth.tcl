@@ -6,8 +6,7 @@ global_connect
 
 # every instance, so that the resizer can neither swap an adder for another
 # of the same pins nor remove the matched delay, and the signal nets of the
-# gefacmp cells and the delay, so that no carry is buffered; the ports stay
-# free for the flow's port buffers
+# gefacmp cells and the delay, so that no carry is buffered
 set kept_insts 0
 set kept_nets [dict create]
 foreach inst [[ord::get_db_block] getInsts] {

@@ -5,6 +5,8 @@ import pathlib
 import re
 import sys
 
+from block.netlist import normalise
+
 UNITS = {"FF": 1.0, "PF": 1000.0}
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 KEYWORD = re.compile(r"\*[A-Z_]+")
@@ -16,10 +18,6 @@ BLOCK_NETS = (["go"] + [f"sum[{bit}]" for bit in range(4)] + [f"sum_n[{bit}]" fo
 
 class SpefError(Exception):
     pass
-
-
-def normalise(net):
-    return re.sub(r"\\([\[\]])", r"\1", net)
 
 
 def number(text):
