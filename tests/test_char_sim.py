@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from char import liberty, results
+from char import lib, liberty, results
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "extracted" / "gefacmp_fa_mirror_1.spice"
@@ -222,3 +222,55 @@ def test_cpl_figures_fail_on_garbled_output(tmp_path, monkeypatch, output, error
     monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, output, ""))
     with pytest.raises(error):
         simulate(tmp_path, "cpl_carry.sp", netlist, CPL_FIGURES)
+
+
+LIMITS = ROOT / "signoff" / "gefacmp.limits.toml"
+
+# under the slowest ramp of the index the pass outputs follow the input, so that a millivolt of integration
+# error moves a crossing by about 4 ps; each row is one edge at 2.5074 ns and 0.001 pF
+SLOW_RAMP_ROWS = [
+    ("ss_1p08V_125C", "A", "rise", "B&!CI", "S", "fall"),
+    ("ss_1p08V_125C", "B", "rise", "A&!CI", "S", "fall"),
+    ("tt_1p20V_m40C", "CI", "fall", "A&B", "S", "fall"),
+]
+
+# a listed miss: the characteriser's reltol of 1e-3 leaves the pass outputs a few millivolts off under the
+# slowest ramp (4.97 ps in the Liberty against 9.75 ps in this deck for the first row)
+COARSE = pytest.mark.xfail(strict=True, reason="finding: the Liberty's delays under the slowest ramp are off")
+
+
+def slow_ramp_figure(folder, corner, pin, edge, side, output, output_edge, netlist=PT12):
+    corner = [found for found in lib.read_corners(LIMITS) if found.name == corner][0]
+    levels = {name.lstrip("!"): 0.0 if name.startswith("!") else corner.vdd for name in side.split("&")}
+    start, end = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
+    levels[pin] = f"pwl(0 {start:g} 1n {start:g} {{1n+ramp}} {end:g})"
+    values = {name.lower(): f"{level}" for name, level in levels.items()}
+    figures = simulate(folder, "pt12_slow_ramp.sp", netlist, ["delay"], process=corner.process,
+                       temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", half=f"{corner.vdd / 2:g}", pin=pin.lower(),
+                       edge=edge, output=output.lower(), output_edge=output_edge, **values)
+    return figures["delay"] * 1e9
+
+
+def slowest_ramp_entry(corner, pin, side, output, table):
+    cell = liberty.parse((ROOT / "lib" / f"gefacmp_{corner}.lib").read_text()).one("cell", "gefacmp_fa_pt12_1")
+    arc = [arc for arc in cell.one("pin", output).find("timing")
+           if arc.attributes["related_pin"] == pin and arc.attributes.get("when") == side][0]
+    return arc.one(table).values()[-1][0]
+
+
+@pytest.mark.parametrize("corner, pin, edge, side, output, output_edge",
+                         [pytest.param(*row, marks=COARSE) for row in SLOW_RAMP_ROWS])
+def test_pass_output_delay_under_the_slowest_ramp_agrees_with_a_converged_simulation(
+        tmp_path, corner, pin, edge, side, output, output_edge):
+    simulated = slow_ramp_figure(tmp_path, corner, pin, edge, side, output, output_edge)
+    written = slowest_ramp_entry(corner, pin, side, output, f"cell_{output_edge}")
+    tolerance = max(0.002, 0.05 * abs(simulated))
+    assert written == pytest.approx(simulated, abs=tolerance)
+    # the table of the other output edge lies far off, so a swapped edge would fail
+    other = slowest_ramp_entry(corner, pin, side, output, "cell_rise" if output_edge == "fall" else "cell_fall")
+    assert abs(other - simulated) > 10 * tolerance
+
+
+def test_slow_ramp_figure_fails_on_a_missing_netlist(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="is missing"):
+        slow_ramp_figure(tmp_path, *SLOW_RAMP_ROWS[0], netlist=tmp_path / "gefacmp_fa_pt12_1.spice")
