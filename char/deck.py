@@ -1,6 +1,7 @@
 """ngspice decks of a cell at one corner: the arc walk and the leakage states."""
 
 import dataclasses
+import math
 import os
 import pathlib
 
@@ -18,8 +19,15 @@ END_NS = 0.001
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
-# held to a Gear reference with reltol=1e-4 and a 5 ps step limit, see doc/characterisation.rst
-OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5"
+# held to a Gear reference with reltol=1e-6, see doc/characterisation.rst
+RELTOL = 1e-3
+OPTIONS = f".option noinit klu method=gear reltol={RELTOL:g} chgtol=1e-16 trtol=0.5"
+
+# An output driven through pass devices edges slowly and follows its input's
+# ramp, so a millivolt of error in its level moves a crossing by picoseconds,
+# about 4 ps at the slowest slew. The walk of such a cell runs at a tighter
+# reltol, given by the largest slew in ns that each value serves.
+PASS_RELTOL = ((1.3, 1e-4), (math.inf, 1e-5))
 
 
 class DeckError(Exception):
@@ -167,6 +175,12 @@ def window_ns(cell, slew):
     return slew / RAMP_SHARE + cell.settle_ns
 
 
+def reltol(cell, slew):
+    if not cell.pass_outputs:
+        return RELTOL
+    return next(value for largest, value in PASS_RELTOL if slew <= largest)
+
+
 def source(name, node, plan, pin, inverted=0):
     """PWL of pin over the walk; inverted gives its complement, on the same time points."""
     points, level = ["{0} {vdd}" if inverted else "{0} {0}"], 0
@@ -216,6 +230,7 @@ def point(cell, corner, plan, slew_index, load_index, slew):
     width = window_ns(cell, slew)
     stop = len(plan) * width + END_NS
     lines = [f"echo \"point {slew_index} {load_index} begins\"",
+             f"option reltol={reltol(cell, slew):g}",
              f"tran {min(width / 200, 0.05):.6g}n {stop:.6g}n 0 {width / 50:.6g}n"]
     vdd = corner.vdd
     for window in plan:

@@ -29,6 +29,8 @@ Every input is driven by its own ideal source with a straight ramp, whose 20% to
      - Value
    * - Integration
      - Gear, reltol=1e-3, chgtol=1e-16, trtol=0.5
+   * - reltol of a cell with pass outputs
+     - 1e-4 up to a slew of 1.3 ns, 1e-5 above
    * - Step limit
      - one fiftieth of a window
    * - Threads
@@ -47,7 +49,7 @@ Measurement
    * - Delay
      - from the input at 50% of the supply (the middle of its ramp) to the output's first 50% crossing in the expected direction after the window starts
    * - Transition
-     - 20% to 80% of the supply
+     - 20% to 80% of the supply, between the output's first crossings of the two in the expected direction after the window starts
    * - Internal energy
      - the supply's charge over the window times the supply, less the static supply leakage of the node before the edge up to the input's 50% point and of the node after it from there on, less C times VDD squared for each output that rises and is not a pass output; where two outputs switch on one edge, each output's table holds half
    * - Pin capacitance
@@ -130,7 +132,7 @@ Such an output falls through a pMOS only to about the threshold, and its restore
 
 A pass output's load is charged by an input's driver, so its internal energy keeps the load's C times VDD squared that the supply never gave. The restorers conduct against a pass device whenever H or CO is high, so that the cell draws tens of microwatts at rest through its input pins. The leakage of each node sums V times I over the supply and every input source, as the ``arcs`` check of signoff run does, and the charge of an input edge has that steady current taken off, for the node before the edge up to its 50% point and for the node after it from there on. Without that, 40 uA over a 16 ns window would add about 500 fF to a pin of 5 fF.
 
-An input that reaches an output through a pass device charges that output's load, so its charge grows with the load: the rise of A at ss_1p08V_m40C draws 0.7 fF at one side state and 178 fF at 0.18 pF in another. ``capacitance`` is taken at the fastest slew and the lightest load, and the ranges hold the extremes over every side and load of the index.
+An input that reaches an output through a pass device charges that output's load, so its charge grows with the load: the rise of A at ss_1p08V_m40C draws 0.75 fF at one side state and 178 fF at 0.18 pF in another. ``capacitance`` is taken at the fastest slew and the lightest load, and the ranges hold the extremes over every side and load of the index.
 
 ``make lib`` also writes build/lib/gefacmp_levels.rst, which ``make views`` copies to doc/gefacmp_levels.rst and ``[[rebuilt]]`` holds to a fresh build. It gives the lowest settled high and the highest settled low of every output of every cell at every corner, and for each cell with pass outputs the power at rest of every node from the supply and from the inputs, with the current into each input pin.
 
@@ -160,7 +162,31 @@ tests/cases/char/cpl_xor.spice is a dual-rail CPL XOR whose A and A_N reach the 
 Accuracy
 --------
 
-The integration settings were chosen on the mirror adder at ss_1p08V_m40C against a reference run of the same walk with Gear, reltol=1e-4 and a 5 ps step limit, at the slews 0.0186, 0.3294 and 2.5074 ns and all seven loads. These were one-off runs made while choosing the settings, and CI does not repeat them.
+Every conditional delay and transition table of the five cells, 89,712 entries over the six corners, was compared with a reference walk of the same deck at every slew and load, with reltol=1e-6 and every other setting unchanged. On the slowest ramp of gefacmp_fa_pt12_1 at ss_1p08V_125C that reference lies within 0.1 ps of one with reltol=1e-7 and a 1 ps step limit. These were one-off runs made while choosing the settings, and CI does not repeat them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - Entries past 5% or 2 ps
+     - Worst share of 5% or 2 ps, restored outputs
+     - Worst share of 5% or 2 ps, pass outputs
+   * - 1e-3 for every cell
+     - 12 on gefacmp_fa_pt12_1, and the two dips below
+     - 0.60 (1.5 ps of 49.9 ps)
+     - 2.47 (4.97 ps against 9.90 ps)
+   * - chosen: 1e-3, and for a cell with pass outputs 1e-4 up to 1.3 ns and 1e-5 above
+     - the two dips below
+     - 0.60
+     - 0.33 (0.93 ps of 55.96 ps)
+
+An output driven through pass devices edges slowly and follows its input's ramp, so a millivolt of error in its level moves its crossings by picoseconds. A rising with B high and CI low moves S of gefacmp_fa_pt12_1 from its settled high at 0.001 pF and the slowest slew at ss_1p08V_125C in 4.97 ps at reltol=1e-3, 8.32 ps at 1e-4 and 9.56 ps at 1e-5, against 9.90 ps in the reference. A step limit does not mend it, since reltol=1e-3 with a 21 ps limit gave 7.12 ps. The restored outputs of the other cells keep reltol=1e-3, since their worst share of 0.60 does not call for 1e-4, which takes 1.7 times as long on the mirror adder at ss_1p08V_m40C.
+
+Two transitions of gefacmp_fa_cpl_1 at 0.001 pF read otherwise in the reference. CO_N at tt_1p20V_27C and 0.174 ns, with A rising, B low and CI high, and CO at ss_1p08V_27C and 2.5074 ns, with A falling, B high and CI low, dip during the input ramp to less than a millivolt below 80% of the supply and recover before their edge. The reference takes those transitions from the dip (235 ps and 1101 ps), while at reltol=1e-3 the outputs stay above 80% and the Liberty takes them from the edge (34 ps and 55 ps).
+
+At ss_1p08V_m40C the supply energy and the input charge of every window that carries over a twentieth of the largest at its index point agree with the reference within 3.0% and 2.5% (gefacmp_c2p_1 at the fastest slew), and within 0.7% and 0.2% on gefacmp_fa_pt12_1, which gave 3.9% and 1.2% at reltol=1e-3. The signoff run of CI compares every table with a fresh ngspice run at one grid point and at any sharp bend, within 5% or 2 ps.
+
+trtol and the loads in turn on one copy were chosen on the mirror adder at ss_1p08V_m40C against a reference with reltol=1e-4 and a 5 ps step limit, at the slews 0.0186, 0.3294 and 2.5074 ns and all seven loads.
 
 .. list-table::
    :header-rows: 1
@@ -190,11 +216,11 @@ The integration settings were chosen on the mirror adder at ss_1p08V_m40C agains
      - 12%
      - 14 s
 
-The errors above 0.1% of delay all fall on the fastest outputs, at the lightest load under the slowest input ramp. The signoff run of CI compares every table with a fresh ngspice run at one grid point and at any sharp bend, within 5% or 2 ps.
-
 tests/test_char_sim.py holds one delay and one leakage figure of the committed typical Liberty against a second simulation of its own deck (tests/cases/char/mirror_carry.sp, Gear with reltol=1e-4 and a 2 ps step limit). CI to CO of the mirror adder with A high and B low, at 0.0966 ns and 0.0234 pF, must agree within 2%, which is less than half the 9% between the rising and falling edges, and the leakage with A and CI high within 1%.
 
 The same file holds gefacmp_fa_cpl_1 to tests/cases/char/cpl_carry.sp, with the same settings, at tt_1p20V_27C. CI to CO with A high and B low, at 0.0966 ns and 0.0234 pF, agrees within 2% on both edges (0.2690 ns rising and 0.1971 ns falling in the Liberty, 0.2691 ns and 0.1969 ns in the deck), and the arc from CI_N holds the same tables with the opposite sense. The pair-driven charge of CI and CI_N, at the fastest slew in every side state and at 1 fF and 300 fF, agrees within 3% with the Liberty's capacitance and its ranges (CI 9.77 fF against 9.80 fF), and the leakage with A high, B low and CI high within 1%.
+
+Under the slowest ramp at 0.001 pF, the same file holds three delays to S of gefacmp_fa_pt12_1 to tests/cases/char/pt12_slow_ramp.sp, Gear with reltol=1e-6 and a 5 ps step limit, within 5% or 2 ps: A rising with B high and CI low and B rising with A high and CI low at ss_1p08V_125C, and CI falling with A and B high at tt_1p20V_m40C (9.56, 21.8 and 44.3 ps in the Liberty, 9.75, 22.06 and 44.36 ps in the deck). The rising edge of S lies over 1 ns from the falling one in the first two, so a swapped edge fails.
 
 Run time
 --------

@@ -33,7 +33,7 @@ Findings
    * - DR-5
      - Input capacitance of a pass-through pin was taken at the largest load.
      - ``capacitance`` is measured under the conditions of signoff's capacitance deck, with both extremes in the ranges.
-     - For the mirror adder, whose inputs reach only gates, the ``arcs`` check of signoff run finds each pin's capacitance within its factor of charge over swing at all six corners, and the ranges span every side state and load (tests/test_char_results.py). Every input of gefacmp_fa_pt12_1 reaches an output through a pass device. Its ``capacitance`` is taken at the fastest slew and 1 fF, the conditions of signoff's own decks, less the steady current that the restorers draw through the pin, and the ``arcs`` check finds it within its factor at all six corners (A at tt_1p20V_27C: 5.38 fF written, 0.04 to 9.17 fF in signoff's runs). The ranges hold the charge at every side and load of the index, up to 178 fF for A rising into 0.18 pF at ss_1p08V_m40C. tests/test_char_results.py holds the steady-current correction to a hand calculation. A, A_N, CI and CI_N of gefacmp_fa_cpl_1 reach internal nodes through pass devices, but its outputs are restored, so their charge moves with the side state more than with the load. Each rail's ``capacitance`` is the charge of its own source with its pair switched as one, at signoff's conditions, and the ranges cover every side state and all seven loads (A at tt_1p20V_27C: 12.1 fF, rising 6.8 to 9.2 fF and falling 13.7 to 20.4 fF). The ``arcs`` check finds every pin within its factor at all six corners. tests/test_char_pairs_sim.py holds the pair-driven charge of a dual-rail test cell to a second simulation at 1 fF and 300 fF, and tests/test_char_sim.py holds the CPL adder's carry arc and pin capacitance to a deck of its own.
+     - For the mirror adder, whose inputs reach only gates, the ``arcs`` check of signoff run finds each pin's capacitance within its factor of charge over swing at all six corners, and the ranges span every side state and load (tests/test_char_results.py). Every input of gefacmp_fa_pt12_1 reaches an output through a pass device. Its ``capacitance`` is taken at the fastest slew and 1 fF, the conditions of signoff's own decks, less the steady current that the restorers draw through the pin, and the ``arcs`` check finds it within its factor at all six corners (A at tt_1p20V_27C: 5.40 fF written, 0.04 to 9.17 fF in signoff's runs). The ranges hold the charge at every side and load of the index, up to 178 fF for A rising into 0.18 pF at ss_1p08V_m40C. tests/test_char_results.py holds the steady-current correction to a hand calculation. A, A_N, CI and CI_N of gefacmp_fa_cpl_1 reach internal nodes through pass devices, but its outputs are restored, so their charge moves with the side state more than with the load. Each rail's ``capacitance`` is the charge of its own source with its pair switched as one, at signoff's conditions, and the ranges cover every side state and all seven loads (A at tt_1p20V_27C: 12.1 fF, rising 6.8 to 9.2 fF and falling 13.7 to 20.4 fF). The ``arcs`` check finds every pin within its factor at all six corners. tests/test_char_pairs_sim.py holds the pair-driven charge of a dual-rail test cell to a second simulation at 1 fF and 300 fF, and tests/test_char_sim.py holds the CPL adder's carry arc and pin capacitance to a deck of its own.
    * - DR-6
      - The benches ran the 155 C and supply rows at every corner and overran the budget.
      - One rca5 deck per corner holds every chain. The 155 C rows run at the typical corner, vmin at the typical corner and 27 C.
@@ -97,7 +97,7 @@ Findings
    * - DR-21
      - Transient settings were approved on delay and energy alone, and chgtol was larger than the charge of a node at low supply.
      - The bench's settings are held to a 2 ps Gear reference in settled levels too, on a pass-transistor chain at ss_1p08V_m40C, and vmin scales chgtol with the supply.
-     - tests/test_rca5_sim.py holds the bench's settings (trapezoidal, ``chgtol=1e-16``, a 15 ps step limit) to Gear with reltol=1e-4 and a 2 ps step on the 12T chain at ss_1p08V_m40C: energy within 1% (0.016% found), every settled level within 0.5% of VDD (0.06%), and every crossing of half VDD within 2 ps or 1% (worst 0.74 of its limit). With a 100 ps limit 11 of 214 crossings missed it, so the limit was tightened, not the test (doc/study.rst, Accuracy). The supply sweep is not built yet: ``release:bench:vmin``. The characteriser's own settings were held to a Gear reference in delay, transition, energy and charge (doc/characterisation.rst), and its windows must end within 2% of a rail.
+     - tests/test_rca5_sim.py holds the bench's settings (trapezoidal, ``chgtol=1e-16``, a 15 ps step limit) to Gear with reltol=1e-4 and a 2 ps step on the 12T chain at ss_1p08V_m40C: energy within 1% (0.016% found), every settled level within 0.5% of VDD (0.06%), and every crossing of half VDD within 2 ps or 1% (worst 0.74 of its limit). With a 100 ps limit 11 of 214 crossings missed it, so the limit was tightened, not the test (doc/study.rst, Accuracy). The supply sweep is not built yet: ``release:bench:vmin``. The characteriser's settings were held to a walk with reltol=1e-6 in every delay and transition table at every corner (doc/characterisation.rst, Accuracy), and its windows must end within 2% of a rail.
    * - DR-22
      - A long carry restorer would stretch the 12T adder's CO fall past its tables and past its 10 nm fault.
      - The CO fall of a re-sized schematic is simulated at 0.001 and 0.0234 pF at ss_1p08V_m40C before a length is taken, settle_ns and max_capacitance are recorded, and the fault shortens one device by just past 1% of its own length.

@@ -1,3 +1,4 @@
+import dataclasses
 import pathlib
 import re
 
@@ -48,6 +49,20 @@ def test_the_arc_deck_runs_every_index_point_at_the_corner(monkeypatch):
     assert "xc a y vdd 0 inv" in text
     # the slowest ramp runs from 0 to 100% in slew / 0.6
     assert f"alterparam ramp={deck.SLEWS[-1] / 0.6 * 1e-9:.6g}" in text
+
+
+def test_a_pass_output_walk_tightens_reltol_with_the_slew():
+    inverter = cell.load(CASES / "inv.toml", netlist=CASES / "inv.spice")
+    passing = dataclasses.replace(inverter, pass_outputs=["Y"])
+    assert [deck.reltol(inverter, slew) for slew in deck.SLEWS] == [1e-3] * len(deck.SLEWS)
+    assert [deck.reltol(passing, slew) for slew in (1.3, 1.3001)] == [1e-4, 1e-5]
+    assert [deck.reltol(passing, slew) for slew in deck.SLEWS] == [1e-4] * 6 + [1e-5]
+
+    # every transient runs at the reltol of its own slew
+    text, _ = deck.arc_deck(passing, SLOW, CASES / "inv.spice")
+    found = re.findall(r"^option reltol=(\S+)\ntran ", text, re.M)
+    assert found == [f"{deck.reltol(passing, slew):g}" for slew in deck.SLEWS for _ in deck.LOADS]
+    assert len(re.findall(r"^tran ", text, re.M)) == len(found)
 
 
 def test_a_deck_needs_the_kit(monkeypatch):

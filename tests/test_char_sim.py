@@ -234,10 +234,6 @@ SLOW_RAMP_ROWS = [
     ("tt_1p20V_m40C", "CI", "fall", "A&B", "S", "fall"),
 ]
 
-# a listed miss: the characteriser's reltol of 1e-3 leaves the pass outputs a few millivolts off under the
-# slowest ramp (4.97 ps in the Liberty against 9.75 ps in this deck for the first row)
-COARSE = pytest.mark.xfail(strict=True, reason="finding: the Liberty's delays under the slowest ramp are off")
-
 
 def slow_ramp_figure(folder, corner, pin, edge, side, output, output_edge, netlist=PT12):
     corner = [found for found in lib.read_corners(LIMITS) if found.name == corner][0]
@@ -258,17 +254,21 @@ def slowest_ramp_entry(corner, pin, side, output, table):
     return arc.one(table).values()[-1][0]
 
 
-@pytest.mark.parametrize("corner, pin, edge, side, output, output_edge",
-                         [pytest.param(*row, marks=COARSE) for row in SLOW_RAMP_ROWS])
+@pytest.mark.parametrize("corner, pin, edge, side, output, output_edge", SLOW_RAMP_ROWS)
 def test_pass_output_delay_under_the_slowest_ramp_agrees_with_a_converged_simulation(
         tmp_path, corner, pin, edge, side, output, output_edge):
     simulated = slow_ramp_figure(tmp_path, corner, pin, edge, side, output, output_edge)
     written = slowest_ramp_entry(corner, pin, side, output, f"cell_{output_edge}")
-    tolerance = max(0.002, 0.05 * abs(simulated))
-    assert written == pytest.approx(simulated, abs=tolerance)
-    # the table of the other output edge lies far off, so a swapped edge would fail
+    assert written == pytest.approx(simulated, abs=max(0.002, 0.05 * abs(simulated)))
+
+
+@pytest.mark.parametrize("row", SLOW_RAMP_ROWS[:2])
+def test_a_swapped_edge_would_fail_the_slow_ramp_rows(row):
+    # S follows CI both ways through its transmission gate, so the third row's edges lie within 1 ps
+    corner, pin, _, side, output, output_edge = row
+    written = slowest_ramp_entry(corner, pin, side, output, f"cell_{output_edge}")
     other = slowest_ramp_entry(corner, pin, side, output, "cell_rise" if output_edge == "fall" else "cell_fall")
-    assert abs(other - simulated) > 10 * tolerance
+    assert abs(other - written) > 0.5
 
 
 def test_slow_ramp_figure_fails_on_a_missing_netlist(tmp_path):

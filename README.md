@@ -21,7 +21,6 @@ A case that fails and is kept as a listed miss is marked as an expected failure,
 | test | miss |
 |---|---|
 | tests/test_char_sim.py::test_a_propagate_chain_keeps_its_carry_high | the carry high of the 12T adder falls along a propagate chain (72%, 52% and 6% of VDD after one, two and three cells at tt 1.20 V 27 C), because every carry restorer draws its current through the pass devices ahead of it |
-| tests/test_char_sim.py::test_pass_output_delay_under_the_slowest_ramp_agrees_with_a_converged_simulation | the 12T adder's delays to S at 2.5074 ns and 0.001 pF miss 5% or 2 ps against a deck with reltol=1e-6 (4.97 ps against 9.75 ps at ss 1.08 V 125 C, A rising with B high and CI low), because the characteriser's reltol of 1e-3 leaves an output that follows a slow input ramp a few millivolts off |
 | tests/test_cpl_chain.py::test_cpl_carry_is_no_slower_than_the_kit_composition | the CPL adder's carry is slower than the kit composition's in a five-bit propagate chain of extracted cells (152 ps against 108 ps at tt 1.20 V 27 C, 265 ps against 173 ps at ss 1.08 V -40 C), because each rising internal carry node is charged through an nMOS pass device and finished by its keeper |
 
 `signoff run signoff/gefacmp.toml` ends with one verdict line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and that list is printed at the end of every CI run. Its `faults` check plants each patch of tests/faults/ in a copy, draws the patched cell again and expects the named check to fail: c2p_swapped_inputs, A and B of gefacmp_c2p_1 swapped in the layout, must fail both lvs and logic; pt12_hbar_cut, HBAR of gefacmp_fa_pt12_1 cut between its inverter and the gates it drives, must fail both lvs and logic; pt12_restorer_short, the carry restorer of the 12T adder drawn 10 nm short, must fail lvs.
