@@ -226,8 +226,7 @@ def test_cpl_figures_fail_on_garbled_output(tmp_path, monkeypatch, output, error
 
 LIMITS = ROOT / "signoff" / "gefacmp.limits.toml"
 
-# under the slowest ramp of the index the pass outputs follow the input, so that a millivolt of integration
-# error moves a crossing by about 4 ps; each row is one edge at 2.5074 ns and 0.001 pF
+# one edge a row, at 2.5074 ns and 0.001 pF
 SLOW_RAMP_ROWS = [
     ("ss_1p08V_125C", "A", "rise", "B&!CI", "S", "fall"),
     ("ss_1p08V_125C", "B", "rise", "A&!CI", "S", "fall"),
