@@ -175,7 +175,7 @@ Every conditional delay and transition table of the five cells, 89,712 entries o
      - 12 on gefacmp_fa_pt12_1, and the two dips below
      - 0.60 (1.5 ps of 49.9 ps)
      - 2.47 (4.97 ps against 9.90 ps)
-   * - chosen: 1e-3, and for a cell with pass outputs 1e-4 up to 1.3 ns and 1e-5 above
+   * - chosen, as in the settings under Stimulus
      - the two dips below
      - 0.60
      - 0.33 (0.93 ps of 55.96 ps)
@@ -233,6 +233,6 @@ With the 12T adder, CI on a clean clone of the change that added it, held to 2 c
 
 With the CPL adder, CI on a clean clone of the change that added it, held to 2 cores, took 864 s for the ``lib`` step: each corner took 87 to 100 s for gefacmp_fa_cpl_1, whose 26 transistors walk 24 edges of its three rail pairs in 16 ns windows, and 73 to 88 s for the mirror adder.
 
-With a cell with pass outputs walked at reltol=1e-4, and at 1e-5 above 1.3 ns, CI on a clean clone of that change, held to 2 cores, took 971 s for the ``lib`` step: each corner took 52 to 62 s for gefacmp_fa_pt12_1, against 27 to 33 s at reltol=1e-3, 78 to 99 s for the mirror adder, 90 to 111 s for gefacmp_fa_cpl_1, 66 to 83 s for gefacmp_c2r_1 and 12 to 15 s for gefacmp_c2p_1.
+With the tighter reltol of pass outputs, CI on a clean clone of that change, held to 2 cores, took 971 s for the ``lib`` step: each corner took 52 to 62 s for gefacmp_fa_pt12_1, against 27 to 33 s at reltol=1e-3, 78 to 99 s for the mirror adder, 90 to 111 s for gefacmp_fa_cpl_1, 66 to 83 s for gefacmp_c2r_1 and 12 to 15 s for gefacmp_c2p_1.
 
 The step's budget is 20 minutes on 2 cores for nine cells at six corners. Five cells take 16.2 minutes. The four cells still to come, scaled from the cells drawn by transistors and input edges (the completion detector's four inputs walk 64 edges against a full adder's 24), and with the 9T adder's pass outputs costing twice as much as at reltol=1e-3, as the 12T adder's do, bring the nine cells to about 34 minutes, so the budget is not yet met. Accuracy was not traded for it, since the restored outputs already reach 0.60 of what the ``arcs`` check allows and the pass outputs miss it at reltol=1e-3.
