@@ -35,7 +35,7 @@ A case that fails and is kept as a listed miss is marked as an expected failure,
 | gefacmp_c2r_1 | C-element: Q rises when A and B are high, falls when both are low, and is low while RESET_B is low | 16 | 11 | 19.958 | 14.5152 | six corners, with the shortest reset pulse |
 | gefacmp_c2p_1 | asymmetric C-element: Q rises when A and B are high and falls when A is low | 10 | 8 | 14.515 | 12.7008 | six corners |
 
-The area is that of the cell boundary, from the `signoff run` of CI, and the stretch goal is the specification's, which `signoff` reads at the bounding box (the boundary with the NWell and rail overhang). The 12T adder misses its stretch area goal (18.144 um2), because its crossing nets need three Metal1 tracks and Metal2 in the channel. Its outputs are driven through pass devices, so their settled highs stand at 92.6 to 95.4% of VDD, and its restorers draw 17 to 47 uA from an input driver whenever H or CO is high (doc/gefacmp_levels.rst, written by `make lib`). Those currents add up along a carry chain: a rising carry propagated through five cells from an inv_1-sized driver falls to 6% of VDD by the third cell at tt 1.20 V 27 C, so the cell does not ripple at the typical corner (a listed miss in tests/test_char_sim.py, and a finding in signoff/pending). The CPL adder meets its stretch goal at the boundary (43.546 against 45.36 um2), but not at the bounding box (52.68 um2), which no cell over 20 sites can meet; signoff/pending holds that as a 'tool:' row. Its outputs are restored and settle at 0.00% and 100.00% of VDD in every state at every corner (doc/gefacmp_levels.rst). In a five-bit propagate chain of extracted cells (tests/test_cpl_chain.py) its carry takes 152 ps at tt 1.20 V 27 C and 265 ps at ss 1.08 V -40 C, against 108 ps and 173 ps for the kit composition, because each rising internal carry node is charged through an nMOS pass device that stops a threshold below VDD and is finished by its keeper; that is a listed miss and a finding in signoff/pending, and the 5-bit bench is to judge its rows. The C-elements miss their stretch area goals (14.5152 and 12.7008 um2), because their hold devices read an inverter of their own, apart from the output inverter, so that neither the hold nor the shortest reset pulse depends on the load on Q; signoff/pending gives the figures. On the paper's 5-bit ripple bench, where every cell is extracted from its layout, the kit's cells included (doc/study.rst), the mirror and CPL adders meet their binding rows at every corner but lose to the kit's own composition: their carry delay is 1.45 to 1.52 and 1.52 to 1.62 times the kit chain's, and their power-delay product over the whole walk 1.10 to 1.16 and 1.63 to 1.72 times. A chain of 12T adders does not ripple at any corner. The Liberty files lib/gefacmp_CORNER.lib cover tt at 1.20 V and ss at 1.08 V, each at -40, 27 and 125 C (doc/characterisation.rst). The other cells of the first release are listed in signoff/pending until they are drawn.
+The area is that of the cell boundary, from the `signoff run` of CI, and the stretch goal is the specification's, which `signoff` reads at the bounding box (the boundary with the NWell and rail overhang). The 12T adder misses its stretch area goal (18.144 um2), because its crossing nets need three Metal1 tracks and Metal2 in the channel. Its outputs are driven through pass devices. With ideal sources on its inputs their settled highs stand at 92.6 to 95.4% of VDD, and its restorers draw 17 to 47 uA from an input whenever H or CO is high (doc/gefacmp_levels.rst, written by `make lib`). A real driver gives way under that current, and the currents add up along a carry chain: a rising carry from an inv_1-sized driver stands at 72% of VDD after one cell at tt 1.20 V 27 C and lower after each cell that follows, so the cell does not ripple at the typical corner (the listed miss of tests/test_char_sim.py above, and a finding in signoff/pending). The CPL adder meets its stretch goal at the boundary (43.546 against 45.36 um2), but not at the bounding box (52.68 um2), which no cell over 20 sites can meet; signoff/pending holds that as a 'tool:' row. Its outputs are restored and settle at 0.00% and 100.00% of VDD in every state at every corner (doc/gefacmp_levels.rst). In a five-bit propagate chain of extracted cells (tests/test_cpl_chain.py) its carry takes 152 ps at tt 1.20 V 27 C and 265 ps at ss 1.08 V -40 C, against 108 ps and 173 ps for the kit composition, because each rising internal carry node is charged through an nMOS pass device that stops a threshold below VDD and is finished by its keeper; that is a listed miss and a finding in signoff/pending, and the 5-bit bench is to judge its rows. The C-elements miss their stretch area goals (14.5152 and 12.7008 um2), because their hold devices read an inverter of their own, apart from the output inverter, so that neither the hold nor the shortest reset pulse depends on the load on Q; signoff/pending gives the figures. On the paper's 5-bit ripple bench, where every cell is extracted from its layout, the kit's cells included (doc/study.rst), the mirror and CPL adders meet their binding rows at every corner but lose to the kit's own composition: their carry delay is 1.45 to 1.52 and 1.52 to 1.62 times the kit chain's, and their power-delay product over the whole walk 1.10 to 1.16 and 1.63 to 1.72 times. A chain of 12T adders does not ripple at any corner. The Liberty files lib/gefacmp_CORNER.lib cover tt at 1.20 V and ss at 1.08 V, each at -40, 27 and 125 C (doc/characterisation.rst). The other cells of the first release are listed in signoff/pending until they are drawn.
 
 ## Block
 
