@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the four reviews of the plan (DR-1 to DR-26), and each case of the second review, is listed with the test or run that covers it. A finding whose part is not built yet names the row of signoff/pending that holds it open. "signoff run" is ``signoff run signoff/gefacmp.toml`` as CI runs it.
+Each finding of the five reviews of the plan (DR-1 to DR-30), and each case of the second review, is listed with the test or run that covers it. A finding whose part is not built yet names the row of signoff/pending that holds it open. "signoff run" is ``signoff run signoff/gefacmp.toml`` as CI runs it.
 
 Findings
 --------
@@ -117,7 +117,23 @@ Findings
    * - DR-26
      - Drive and variant cells could be drawn before the central cells route.
      - A central cell may be re-sized in place at any time; drive and variant cells wait for the same gate as the core cells.
-     - No drive or variant cell is drawn, and the block is not built yet: ``release:block:gefacmp_dr_add4``.
+     - No drive or variant cell is drawn. The block is placed and routed with every drawn cell (``make block``), and its transistor-level bench is not built yet: ``release:block:gefacmp_dr_add4``.
+   * - DR-27
+     - The first release is projected past 60 minutes of CI on 2 cores, and the plan's budget had no margin.
+     - Totals are stated as measured and projected, and the time levers go in before the core cells. While a measured or projected first-release CI on 2 cores runs past 60 minutes, ``release:case:ci_budget`` names it. No cell, corner, row or index point is dropped for time.
+     - ``release:case:ci_budget`` names the projection and the measured run of the five drawn cells, and that neither lever is in yet. .ci/run prints each step's wall time, and doc/characterisation.rst (Run time) gives the measured characterisation step and its projection for nine cells.
+   * - DR-28
+     - Under pytest-xdist's default distribution every worker would start the long simulations of its module fixtures again.
+     - pytest is spread over the cores by file (``--dist loadfile``), and the rca5 bench keeps one 15 ps step limit for every chain.
+     - ``make test`` runs pytest in one process, so no fixture's simulation starts twice. The rca5 bench has one step limit for every chain (``STEP`` in benches/rca5.py). Spreading pytest over the cores is the first lever of DR-27 and is not in yet: ``release:case:ci_budget``.
+   * - DR-29
+     - The 9T adder separates its high and low only at DC, and the locked rows named an item that the checks never write, so they covered nothing.
+     - The locked list holds ``gefacmp:logic:gefacmp_fa_pt9_1/*``, ``gefacmp:arcs:gefacmp_fa_pt9_1/*`` and ``gefacmp:liberty:gefacmp_fa_pt9_1/*``. ``levels`` states a swing only at the check's own vector time.
+     - The 9T adder is not built yet: ``release:cell:gefacmp_fa_pt9_1``. signoff/pending leaves out the three locked rows, because signoff has a row removed while no item fails under it. They return from the locked list once the cell is drawn.
+   * - DR-30
+     - A sender that powers up with one rail high leaves a completion tree without reset holding mixed inputs, so go and then ack can rise during reset.
+     - The root of the input tree and of the output tree stays a gefacmp_c2r_1 on rst_n, and both the Icarus testbench and dualrail4 add a start with one input rail high during reset.
+     - Every C-element of both trees of gefacmp_dr_add4 is a gefacmp_c2r_1 on rst_n (block/gefacmp_dr_add4.v), so in_done and ack are held low throughout reset. The Icarus testbench still starts from spacers: ``release:case:power_up_rail_high``. dualrail4 is not built yet: ``release:bench:dualrail4``.
 
 Cases of the second review
 --------------------------
